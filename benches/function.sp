@@ -1,0 +1,43 @@
+follower error over a staircase from 0.3 V to vdd - 0.3 V
+.param vdd=3.3 speed=0
+.param dwell={speed > 0.5 ? 25u : 100u}
+.param low=0.3 stair={(vdd - 0.6)/9} edge=10n
+
+.lib cornerMOShv.lib mos_tt
+.include spice/atrestboost_core.spice
+.include spice/atrestboost.spice
+.options method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+ibias vdd ibias 250n
+vspeed speed_drive 0 {speed*vdd}
+rspeed speed_drive speed 1k
+
+* ten stairs, each measured at its end
+vdrive drive 0 pwl(0 {low}
++ {dwell} {low} {dwell + edge} {low + stair}
++ {2*dwell} {low + stair} {2*dwell + edge} {low + 2*stair}
++ {3*dwell} {low + 2*stair} {3*dwell + edge} {low + 3*stair}
++ {4*dwell} {low + 3*stair} {4*dwell + edge} {low + 4*stair}
++ {5*dwell} {low + 4*stair} {5*dwell + edge} {low + 5*stair}
++ {6*dwell} {low + 5*stair} {6*dwell + edge} {low + 6*stair}
++ {7*dwell} {low + 6*stair} {7*dwell + edge} {low + 7*stair}
++ {8*dwell} {low + 7*stair} {8*dwell + edge} {low + 8*stair}
++ {9*dwell} {low + 8*stair} {9*dwell + edge} {low + 9*stair})
+rsource drive inp 1k
+
+xdut vdd 0 inp out out ibias speed atrestboost
+cload out 0 100p
+
+.tran 10n {10*dwell} 0 {dwell/500}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(drive) v(inp) v(out)
+run
+let error = v(out) - v(inp)
+wrdata function.dat v(drive) error
+.endc
+.end

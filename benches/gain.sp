@@ -1,0 +1,36 @@
+open-loop dc gain with the loop closed at dc only
+.param vdd=3.3 speed=0
+
+.lib cornerMOShv.lib mos_tt
+.include spice/atrestboost_core.spice
+.include spice/atrestboost.spice
+.options method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+ibias vdd ibias 250n
+vspeed speed_drive 0 {speed*vdd}
+rspeed speed_drive speed 1k
+
+vdrive drive 0 {vdd/2}
+rsource drive inp 1k
+
+* loop broken at the gate of inn and closed at dc only, through a filter with its corner
+* near 1e-10 Hz; a huge inductor from out to inn gave garbage with the sparse solver
+rfeedback out filtered 1e9
+cfeedback filtered 0 1e3
+efeedback inn stimulus filtered 0 1
+vstimulus stimulus 0 dc 0 ac 1
+
+xdut vdd 0 inp inn out ibias speed atrestboost
+cload out 0 100p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(out)
+ac dec 5 1e-4 10
+let gain = db(v(out)/(v(inp) - v(inn)))
+wrdata gain.dat gain
+.endc
+.end

@@ -1,0 +1,309 @@
+namespace eval measure {
+    namespace export *
+}
+
+proc measure::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "not a number: \"$text\""
+    }
+    set value [expr {double($text)}]
+    if {abs($value) > 1e300} {
+        error "not a finite number: \"$text\""
+    }
+    return $value
+}
+
+# ngspice wrdata with wr_singlescale and wr_vecnames: one header line of names
+proc measure::read_table {path {required {}}} {
+    if {![file isfile $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "$path holds fewer than two rows of data"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0} {
+        error "$path has no header"
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$path repeats a column name (complex vectors write two columns): $names"
+    }
+
+    set columns [lrepeat [llength $names] {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path row $row has [llength $fields] fields for [llength $names] names"
+        }
+        set index 0
+        foreach field $fields {
+            if {[catch {number $field} value]} {
+                error "$path row $row: $value"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+        incr row
+    }
+
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    foreach name $required {
+        if {![dict exists $table $name]} {
+            error "$path has no column $name (it has $names)"
+        }
+    }
+    return $table
+}
+
+# the run folder is fresh, but a rerun post must never read an old file
+proc measure::data_file {name} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set path [file join $::env(SIGNOFF_DIR) $name]
+    if {![file isfile $path]} {
+        error "the run wrote no $name"
+    }
+    set deck [file join $::env(SIGNOFF_DIR) run.sp]
+    if {[file isfile $deck] && [file mtime $path] < [file mtime $deck]} {
+        error "$name is older than the deck of this run"
+    }
+    return $path
+}
+
+proc measure::check_scale {times values} {
+    if {[llength $times] != [llength $values]} {
+        error "scale and values differ in length"
+    }
+    if {[llength $times] < 2} {
+        error "fewer than two points"
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time <= $previous} {
+            error "scale does not rise at $time"
+        }
+        set previous $time
+    }
+}
+
+proc measure::value_at {times values time} {
+    check_scale $times $values
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the data"
+    }
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+proc measure::integrate {times values start end} {
+    check_scale $times $values
+    if {$end <= $start} {
+        error "empty interval $start to $end"
+    }
+    if {$start < [lindex $times 0] || $end > [lindex $times end]} {
+        error "interval $start to $end lies outside the data"
+    }
+    set previous_time $start
+    set previous_value [value_at $times $values $start]
+    set sum 0.0
+    foreach time $times value $values {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time >= $end} {
+            break
+        }
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set value [value_at $times $values $end]
+    return [expr {$sum + 0.5 * ($value + $previous_value) * ($end - $previous_time)}]
+}
+
+proc measure::mean {times values start end} {
+    return [expr {[integrate $times $values $start $end] / ($end - $start)}]
+}
+
+# largest value and its index; the first one wins a tie
+proc measure::worst_of {values} {
+    if {[llength $values] == 0} {
+        error "no values to compare"
+    }
+    set index 0
+    set worst [number [lindex $values 0]]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set value [number [lindex $values $i]]
+        if {$value > $worst} {
+            set worst $value
+            set index $i
+        }
+    }
+    return [list $index $worst]
+}
+
+proc measure::worst_window_mean {times values start end width} {
+    if {$width <= 0} {
+        error "window width must be positive"
+    }
+    set count [expr {max(1, int(floor(($end - $start) / $width)))}]
+    set step [expr {($end - $start) / $count}]
+    set means {}
+    for {set i 0} {$i < $count} {incr i} {
+        set from [expr {$start + $i * $step}]
+        lappend means [mean $times $values $from [expr {$from + $step}]]
+    }
+    return [lindex [worst_of $means] 1]
+}
+
+# times where a piecewise-constant stimulus starts to move after resting longer than gap
+proc measure::edges {times values {threshold 1e-6} {gap 0}} {
+    check_scale $times $values
+    set edges {}
+    set stopped {}
+    for {set i 0} {$i < [llength $times] - 1} {incr i} {
+        set step [expr {abs([lindex $values $i+1] - [lindex $values $i])}]
+        if {$step <= $threshold} {
+            continue
+        }
+        if {$stopped eq "" || [lindex $times $i] - $stopped > $gap} {
+            lappend edges [lindex $times $i]
+        }
+        set stopped [lindex $times $i+1]
+    }
+    return $edges
+}
+
+# time from the edge to the last exit from the band around the own final value
+proc measure::settle_time {times values edge end band tail} {
+    check_scale $times $values
+    if {$band <= 0 || $tail <= 0} {
+        error "band and tail must be positive"
+    }
+    if {$edge < [lindex $times 0] || $end > [lindex $times end] || $end - $tail <= $edge} {
+        error "window $edge to $end does not fit the data or the tail"
+    }
+    set final [mean $times $values [expr {$end - $tail}] $end]
+
+    set first [lsearch -sorted -real -bisect $times $edge]
+    if {[lindex $times $first] < $edge} {
+        incr first
+    }
+    set last [lsearch -sorted -real -bisect $times $end]
+
+    for {set i $last} {$i >= $first} {incr i -1} {
+        set value [lindex $values $i]
+        if {abs($value - $final) > $band} {
+            if {$i == $last} {
+                error "not settled within $band of $final by $end"
+            }
+            set limit [expr {$value > $final ? $final + $band : $final - $band}]
+            set t0 [lindex $times $i]
+            set t1 [lindex $times $i+1]
+            set v1 [lindex $values $i+1]
+            set crossing [expr {$t0 + ($t1 - $t0) * ($value - $limit) / ($value - $v1)}]
+            return [expr {$crossing - $edge}]
+        }
+    }
+    return 0.0
+}
+
+# open-loop gain taken at the lowest frequency, which must lie on the flat part
+proc measure::dc_gain {frequencies gain_db {flatness 0.1}} {
+    check_scale $frequencies $gain_db
+    set first [lindex $gain_db 0]
+    set second [lindex $gain_db 1]
+    if {abs($first - $second) > $flatness} {
+        error "gain moves by [expr {$first - $second}] dB between the two lowest frequencies"
+    }
+    return $first
+}
+
+# phase margin of a return ratio, the least over every unity-gain crossing
+proc measure::phase_margin {frequencies gain_db phase_deg} {
+    check_scale $frequencies $gain_db
+    if {[llength $phase_deg] != [llength $frequencies]} {
+        error "phase and frequency differ in length"
+    }
+    if {abs([lindex $phase_deg 0]) > 45} {
+        error "return ratio starts at [lindex $phase_deg 0] degrees, so the loop is not negative feedback"
+    }
+    if {[lindex $gain_db 0] <= 0} {
+        error "return ratio starts below unity gain"
+    }
+    set margins {}
+    for {set i 0} {$i < [llength $frequencies] - 1} {incr i} {
+        set g0 [lindex $gain_db $i]
+        set g1 [lindex $gain_db $i+1]
+        if {($g0 >= 0) == ($g1 >= 0)} {
+            continue
+        }
+        set share [expr {$g0 / ($g0 - $g1)}]
+        set p0 [lindex $phase_deg $i]
+        set p1 [lindex $phase_deg $i+1]
+        lappend margins [expr {180.0 + $p0 + $share * ($p1 - $p0)}]
+    }
+    if {[llength $margins] == 0} {
+        error "return ratio never crosses unity gain"
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# rms over f_low to f_high of a density in V/sqrt(Hz), each segment a power law
+proc measure::noise_rms {frequencies density low high} {
+    check_scale $frequencies $density
+    set tolerance 1e-6
+    if {[lindex $frequencies 0] > $low * (1 + $tolerance) || [lindex $frequencies end] < $high * (1 - $tolerance)} {
+        error "data span [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high Hz"
+    }
+    set power 0.0
+    for {set i 0} {$i < [llength $frequencies] - 1} {incr i} {
+        set fa [lindex $frequencies $i]
+        set fb [lindex $frequencies $i+1]
+        set from [expr {max($fa, $low)}]
+        set to [expr {min($fb, $high)}]
+        if {$to <= $from} {
+            continue
+        }
+        set da [lindex $density $i]
+        set db [lindex $density $i+1]
+        if {$da < 0 || $db < 0} {
+            error "negative noise density at $fa Hz"
+        }
+        set sa [expr {$da * $da}]
+        set sb [expr {$db * $db}]
+        if {$sa == 0 || $sb == 0} {
+            set sfrom [expr {$sa + ($sb - $sa) * ($from - $fa) / ($fb - $fa)}]
+            set sto [expr {$sa + ($sb - $sa) * ($to - $fa) / ($fb - $fa)}]
+            set power [expr {$power + 0.5 * ($sfrom + $sto) * ($to - $from)}]
+            continue
+        }
+        set slope [expr {log($sb / $sa) / log($fb / $fa)}]
+        if {abs($slope + 1) < 1e-9} {
+            set power [expr {$power + $sa * $fa * log($to / $from)}]
+        } else {
+            set power [expr {$power + $sa * $fa / ($slope + 1) * (pow($to / $fa, $slope + 1) - pow($from / $fa, $slope + 1))}]
+        }
+    }
+    return [expr {sqrt($power)}]
+}
+
+proc measure::figure {name value {format %.4g}} {
+    puts "$name = [format $format [number $value]]"
+}

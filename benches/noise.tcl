@@ -1,0 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set table [measure::read_table [measure::data_file noise.dat] {frequency onoise_spectrum}]
+set rms [measure::noise_rms [dict get $table frequency] [dict get $table onoise_spectrum] 10 1e6]
+measure::figure noise_uvrms [expr {$rms * 1e6}]

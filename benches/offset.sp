@@ -1,0 +1,33 @@
+offset and rest power of the follower at one input level
+.param vdd=3.3 speed=0 vcm=1.65
+.param stop=300u
+
+.lib cornerMOShv.lib mos_tt
+.include spice/atrestboost_core.spice
+.include spice/atrestboost.spice
+.options method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+ibias vdd ibias 250n
+vspeed speed_drive 0 {speed*vdd}
+rspeed speed_drive speed 1k
+
+vdrive drive 0 {vcm}
+rsource drive inp 1k
+
+xdut vdd 0 inp out out ibias speed atrestboost
+cload out 0 100p
+
+.tran 1u {stop} 0 1u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(out) v(vdd) i(vsupply)
+run
+let error = v(out) - v(inp)
+let power = -v(vdd)*i(vsupply)
+wrdata offset.dat error power
+.endc
+.end

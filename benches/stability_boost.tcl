@@ -1,0 +1,4 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set table [measure::read_table [measure::data_file stability_boost.dat] {frequency gain phase}]
+measure::figure pm_deg [measure::phase_margin [dict get $table frequency] [dict get $table gain] [dict get $table phase]]

@@ -1,0 +1,34 @@
+output swing into 100 kOhm to mid-supply
+.param vdd=3.3 speed=0
+.param rest=50u hold=200u
+
+.lib cornerMOShv.lib mos_tt
+.include spice/atrestboost_core.spice
+.include spice/atrestboost.spice
+.options method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+ibias vdd ibias 250n
+vspeed speed_drive 0 {speed*vdd}
+rspeed speed_drive speed 1k
+
+* input to the low rail, then to the high rail
+vdrive drive 0 pwl(0 {vdd/2} {rest} {vdd/2} {rest + 10n} 0 {rest + hold} 0 {rest + hold + 10n} {vdd})
+rsource drive inp 1k
+
+xdut vdd 0 inp out out ibias speed atrestboost
+cload out 0 100p
+vmid mid 0 {vdd/2}
+rload out mid 100k
+
+.tran 10n {rest + 2*hold} 0 200n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(drive) v(vdd) v(out)
+run
+wrdata swing.dat v(drive) v(vdd) v(out)
+.endc
+.end

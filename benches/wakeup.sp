@@ -1,0 +1,81 @@
+settling over a duty-cycled sequence of steps and output kicks
+.param vdd=3.3 speed=0
+.param dwell={speed > 0.5 ? 20u : 80u}
+.param rest={speed > 0.5 ? 20u : 50u}
+.param mid={vdd/2} low=0.3 high={vdd - 0.3}
+.param edge=10n
+
+* step k starts at rest + (k - 1)*dwell
+.param t1={rest} t2={rest + dwell} t3={rest + 2*dwell} t4={rest + 3*dwell}
+.param t5={rest + 4*dwell} t6={rest + 5*dwell} t7={rest + 6*dwell} t8={rest + 7*dwell}
+.param t9={rest + 8*dwell} t10={rest + 9*dwell} t11={rest + 10*dwell} t12={rest + 11*dwell}
+.param t13={rest + 12*dwell} t14={rest + 13*dwell} t15={rest + 14*dwell} t16={rest + 15*dwell}
+.param t17={rest + 16*dwell} t18={rest + 17*dwell} t19={rest + 18*dwell} t20={rest + 19*dwell}
+.param t21={rest + 20*dwell} t22={rest + 21*dwell} t23={rest + 22*dwell} t24={rest + 23*dwell}
+.param t25={rest + 24*dwell} t26={rest + 25*dwell} t27={rest + 26*dwell} t28={rest + 27*dwell}
+.param t29={rest + 28*dwell} t30={rest + 29*dwell} stop={rest + 30*dwell}
+.param maxstep={dwell/1000}
+
+.lib cornerMOShv.lib mos_tt
+.include spice/atrestboost_core.spice
+.include spice/atrestboost.spice
+.options method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+ibias vdd ibias 250n
+vspeed speed_drive 0 {speed*vdd}
+rspeed speed_drive speed 1k
+
+* steps 1 to 20 go up and back at mid-supply: 2, 5, 10, 15, 20, 30, 50, 100, 300 mV and 1 V
+* step 21 is the cold dead-zone edge at mid-supply, 23 to 27 the hot edge at each rail
+vdrive drive 0 pwl(0 {mid}
++ {t1} {mid} {t1 + edge} {mid + 2m}
++ {t2} {mid + 2m} {t2 + edge} {mid}
++ {t3} {mid} {t3 + edge} {mid + 5m}
++ {t4} {mid + 5m} {t4 + edge} {mid}
++ {t5} {mid} {t5 + edge} {mid + 10m}
++ {t6} {mid + 10m} {t6 + edge} {mid}
++ {t7} {mid} {t7 + edge} {mid + 15m}
++ {t8} {mid + 15m} {t8 + edge} {mid}
++ {t9} {mid} {t9 + edge} {mid + 20m}
++ {t10} {mid + 20m} {t10 + edge} {mid}
++ {t11} {mid} {t11 + edge} {mid + 30m}
++ {t12} {mid + 30m} {t12 + edge} {mid}
++ {t13} {mid} {t13 + edge} {mid + 50m}
++ {t14} {mid + 50m} {t14 + edge} {mid}
++ {t15} {mid} {t15 + edge} {mid + 100m}
++ {t16} {mid + 100m} {t16 + edge} {mid}
++ {t17} {mid} {t17 + edge} {mid + 300m}
++ {t18} {mid + 300m} {t18 + edge} {mid}
++ {t19} {mid} {t19 + edge} {mid + 1}
++ {t20} {mid + 1} {t20 + edge} {mid}
++ {t21} {mid} {t21 + edge} {mid + 12m}
++ {t22} {mid + 12m} {t22 + edge} {low}
++ {t23} {low} {t23 + edge} {low + 18m}
++ {t24} {low + 18m} {t24 + edge} {low}
++ {t25} {low} {t25 + edge} {high}
++ {t26} {high} {t26 + edge} {high - 18m}
++ {t27} {high - 18m} {t27 + edge} {high}
++ {t28} {high} {t28 + edge} {mid})
+rsource drive inp 1k
+
+* steps 29 and 30 put 10 pC into the output and take it out again
+vkick kick 0 pwl(0 0
++ {t29} 0 {t29 + 1n} 1 {t29 + 10n} 1 {t29 + 11n} 0
++ {t30} 0 {t30 + 1n} -1 {t30 + 10n} -1 {t30 + 11n} 0)
+gkick 0 out kick 0 1m
+
+xdut vdd 0 inp out out ibias speed atrestboost
+cload out 0 100p
+
+.tran 10n {stop} 0 {maxstep}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(drive) v(kick) v(out)
+run
+wrdata wakeup.dat v(drive) v(kick) v(out)
+.endc
+.end
