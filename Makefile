@@ -8,11 +8,13 @@ all: wakeup
 
 netlists: $(NETLISTS)
 
-# xschem exits without a netlist when HOME has no .xschem folder
+# xschem exits with status 10 after a good batch netlist, so the netlist itself is checked
+# instead, and it writes none when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*, see build/xschem/$*.log"; exit 1; }
+	@rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1 || true
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "no netlist for $*, see build/xschem/$*.log"; exit 1; }
 
 wakeup: netlists
 	signoff sim signoff/atrestboost.toml wakeup --corner tt

@@ -108,7 +108,7 @@ proc measure::value_at {times values time} {
     set t1 [lindex $times $index+1]
     set v0 [lindex $values $index]
     set v1 [lindex $values $index+1]
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [expr {$v0 + ($v1 - $v0) * double($time - $t0) / ($t1 - $t0)}]
 }
 
 proc measure::integrate {times values start end} {
@@ -138,7 +138,7 @@ proc measure::integrate {times values start end} {
 }
 
 proc measure::mean {times values start end} {
-    return [expr {[integrate $times $values $start $end] / ($end - $start)}]
+    return [expr {[integrate $times $values $start $end] / double($end - $start)}]
 }
 
 # largest value and its index; the first one wins a tie
@@ -163,7 +163,7 @@ proc measure::worst_window_mean {times values start end width} {
         error "window width must be positive"
     }
     set count [expr {max(1, int(floor(($end - $start) / $width)))}]
-    set step [expr {($end - $start) / $count}]
+    set step [expr {double($end - $start) / $count}]
     set means {}
     for {set i 0} {$i < $count} {incr i} {
         set from [expr {$start + $i * $step}]
@@ -217,7 +217,7 @@ proc measure::settle_time {times values edge end band tail} {
             set t0 [lindex $times $i]
             set t1 [lindex $times $i+1]
             set v1 [lindex $values $i+1]
-            set crossing [expr {$t0 + ($t1 - $t0) * ($value - $limit) / ($value - $v1)}]
+            set crossing [expr {$t0 + ($t1 - $t0) * double($value - $limit) / ($value - $v1)}]
             return [expr {$crossing - $edge}]
         }
     }
@@ -254,7 +254,7 @@ proc measure::phase_margin {frequencies gain_db phase_deg} {
         if {($g0 >= 0) == ($g1 >= 0)} {
             continue
         }
-        set share [expr {$g0 / ($g0 - $g1)}]
+        set share [expr {double($g0) / ($g0 - $g1)}]
         set p0 [lindex $phase_deg $i]
         set p1 [lindex $phase_deg $i+1]
         lappend margins [expr {180.0 + $p0 + $share * ($p1 - $p0)}]
