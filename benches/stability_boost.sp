@@ -35,10 +35,44 @@ cload out 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inn) v(out) i(vsupply)
+save v(inn) v(out) i(vsupply) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgm.bottom_left) v(xdut.xgm.bottom_right) v(xdut.xgm.top_left) v(xdut.xgm.top_right) v(xdut.xgm.mirror_bottom) v(xdut.xgm.mirror_top)
 op
 let supply_ua = -i(vsupply)*1e6
 print supply_ua
+
+* fold margins: drain-source voltage of each summing-mirror device and cascode
+let fold_bottom_left = v(xdut.xgm.bottom_left)
+let fold_bottom_right = v(xdut.xgm.bottom_right)
+let fold_top_left = v(vdd) - v(xdut.xgm.top_left)
+let fold_top_right = v(vdd) - v(xdut.xgm.top_right)
+let cascode_bottom_left = v(xdut.xgm.mirror_bottom) - v(xdut.xgm.bottom_left)
+let cascode_bottom_right = v(xdut.gn) - v(xdut.xgm.bottom_right)
+let cascode_top_left = v(xdut.xgm.top_left) - v(xdut.xgm.mirror_top)
+let cascode_top_right = v(xdut.xgm.top_right) - v(xdut.gp)
+let margin = fold_bottom_left
+if fold_bottom_right < margin
+  let margin = fold_bottom_right
+end
+if fold_top_left < margin
+  let margin = fold_top_left
+end
+if fold_top_right < margin
+  let margin = fold_top_right
+end
+if cascode_bottom_left < margin
+  let margin = cascode_bottom_left
+end
+if cascode_bottom_right < margin
+  let margin = cascode_bottom_right
+end
+if cascode_top_left < margin
+  let margin = cascode_top_left
+end
+if cascode_top_right < margin
+  let margin = cascode_top_right
+end
+let fold_margin_mv = margin*1e3
+print fold_margin_mv
 ac dec 40 1m 100meg
 let ratio = -v(out)/v(inn)
 let gain = db(ratio)

@@ -22,3 +22,26 @@ With class-AB control referred to nb and pb alone, the fast idle output current 
 the low-power one instead of 12 to 16 times, and the fast phase margin at 200 pF was 59.5
 degrees at tt. The output cell now takes its own reference lines nab and pab, with a switched
 segment of 3/8 of a unit in the fast range, which gives 14.4 times.
+
+Output step while the boost decays
+----------------------------------
+
+The first wake-up run at tt missed the fast-range row: a step from mid-supply down to 0.3 V
+settled in 16 us against 10 us. The output had settled after 4 us, but when the flags released
+and the boost decayed, it moved 3 mV away and crept back. The output gates swing with the output
+current, and with a 50 um output PMOS the gate gp moved 0.26 V while gn moved 0.22 V as the
+current fell. The Miller capacitors turned that difference into a current that the input stage
+had to supply, which is an input error of about 3 mV with one pair on. Doubling the output PMOS
+to 100 um (and its class-AB replica to 8 um) makes the two gate swings equal, and the error
+during a 2 us decay fell to 0.4 mV at 0.3 V and 0.1 mV at mid-supply in a scratch run of the
+bias, gm and output cells with an ideal decaying boost current. The same step now settles in
+under 5 us, and the phase margin at 200 pF rose by 1 to 5 degrees.
+
+Operating point that ngspice could not find
+-------------------------------------------
+
+With the MCS and FCS in place, ngspice's gmin and source stepping failed on the whole macro, and
+the fallback transient operating point left the follower at a rail with 9 mA drawn, which made the
+AC benches report 50 dB of gain. Every simulation now runs with rshunt=1e12 (1 TOhm from each
+node to ground), with which source stepping converges to the true operating point. The shunt
+carries at most 3.6 pA, under 1 percent of the smallest bias current in the macro (the FCS leak).

@@ -12,12 +12,12 @@ C {opin.sym} 120 40 0 0 {name=p5 lab=out}
 C {ipin.sym} 40 120 0 0 {name=p6 lab=nab}
 C {ipin.sym} 40 140 0 0 {name=p7 lab=pab}
 T {output pair} 200 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=Moutp l=0.5u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=Moutp l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 100 0 0 {name=l1 lab=gp}
 C {lab_pin.sym} 320 70 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 320 100 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 130 0 1 {name=l4 lab=out}
-T {2.4 uA near weak inversion, 100 uA boosted} 360 90 0 0 0.2 0.2 {}
+T {gate swing with the boost matches Moutn, so the boost decays without an output step} 360 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=Moutn l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 250 0 0 {name=l5 lab=gn}
 C {lab_pin.sym} 320 220 0 1 {name=l6 lab=out}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1620 220 0 1 {name=l42 lab=ab_stack_p}
 C {lab_pin.sym} 1620 250 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1620 280 0 1 {name=l44 lab=ab_gate_p}
 T {replica of Mabp} 1660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mrefp1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mrefp1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l45 lab=ab_stack_p}
 C {lab_pin.sym} 1620 370 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1620 400 0 1 {name=l47 lab=vdd}
