@@ -45,3 +45,27 @@ the fallback transient operating point left the follower at a rail with 9 mA dra
 AC benches report 50 dB of gain. Every simulation now runs with rshunt=1e12 (1 TOhm from each
 node to ground), with which source stepping converges to the true operating point. The shunt
 carries at most 3.6 pA, under 1 percent of the smallest bias current in the macro (the FCS leak).
+
+Right-half-plane pole from impact ionisation
+-------------------------------------------
+
+Once the operating point converged, the stability bench refused every low-power run because the
+loop gain started near -180 degrees: 123 dB with a phase of -178 degrees at 1 mHz, turning to -90
+degrees above 0.1 Hz. The open loop had a right-half-plane pole near 0.05 Hz, and an open-loop DC
+sweep of inn was bistable, with no stable point between the rails. The closed loop was stable by
+the Nyquist criterion, which is why the transient benches settled. The cause was impact
+ionisation in the class-AB NMOS Mabn, which held all of gp - gn (2.16 V at tt). Its substrate
+current (4.6 pA) rises as gn falls, a conductance of about -160 pS on the common mode of gp and
+gn, while the cascoded summing branches held only +50 pS there. Returning that substrate current
+to gp in a scratch run removed the pole, which confirmed the cause.
+
+The first fix shortened the NMOS summing cascodes from 2 um to 0.5 um, which raises the
+conductance at gn to 307 pS. That was enough at tt but not at ff_cold and ff_hot, where the
+higher supply and the fast process raise the substrate current, and the whole run still found
+the pole there. Mabn now has a cascode, Mabcascode, whose gate sits one diode above the class-AB
+gate line (Mrefn3 in the reference stack), so Mabn holds about 0.5 V and the cascode the rest.
+In scratch AC runs of the bias, gm and output cells the phase at 1 mHz is within 6 degrees of 0
+at tt, ss and ff, hot and cold, in both ranges. The short summing cascodes were kept, because
+with 2 um cascodes ff_hot in low power still showed the pole. This departs from the plan's note of
+cascodes 2 um long or more, which was given for gain. The DC gain stays above 100 dB at every
+corner run.

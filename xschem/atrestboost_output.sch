@@ -27,10 +27,16 @@ T {2.4 uA near weak inversion, 100 uA boosted} 360 240 0 0 0.2 0.2 {}
 T {class-ab control} 200 330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=Mabn l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l9 lab=ab_gate_n}
-C {lab_pin.sym} 320 370 0 1 {name=l10 lab=gp}
+C {lab_pin.sym} 320 370 0 1 {name=l10 lab=ab_drain_n}
 C {lab_pin.sym} 320 400 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 320 430 0 1 {name=l12 lab=gn}
 T {matches Mrefn2} 360 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=Mabcascode l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 400 0 0 {name=l49 lab=ab_cascode_n}
+C {lab_pin.sym} 720 370 0 1 {name=l50 lab=gp}
+C {lab_pin.sym} 720 400 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 720 430 0 1 {name=l52 lab=ab_drain_n}
+T {matches Mrefn3; takes 1.5 V of gp - gn off Mabn, whose impact-ionisation current otherwise gives the open loop a right-half-plane pole} 760 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 520 0 0 {name=Mabp l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 520 0 0 {name=l13 lab=ab_gate_p}
 C {lab_pin.sym} 320 490 0 1 {name=l14 lab=gp}
@@ -59,8 +65,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=Mrefn0 l=2u w=4u ng=1 m=1 mode
 C {lab_pin.sym} 1180 100 0 0 {name=l25 lab=pab}
 C {lab_pin.sym} 1220 70 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1220 100 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1220 130 0 1 {name=l28 lab=ab_gate_n}
+C {lab_pin.sym} 1220 130 0 1 {name=l28 lab=ab_cascode_n}
 T {pab unit} 1260 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 175 0 0 {name=Mrefn3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 175 0 0 {name=l53 lab=ab_cascode_n}
+C {lab_pin.sym} 1220 145 0 1 {name=l54 lab=ab_cascode_n}
+C {lab_pin.sym} 1220 175 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 205 0 1 {name=l56 lab=ab_gate_n}
+T {cascode gate for Mabcascode} 1260 165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=Mrefn2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 250 0 0 {name=l29 lab=ab_gate_n}
 C {lab_pin.sym} 1220 220 0 1 {name=l30 lab=ab_gate_n}
