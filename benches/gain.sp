@@ -5,6 +5,9 @@ open-loop dc gain with the loop closed at dc only
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
 .options method=gear reltol=1e-4
+* 1 TOhm from every node to ground lets source stepping find the operating point, which
+* gmin stepping and the transient fallback miss on the whole macro
+.options rshunt=1e12
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 250n

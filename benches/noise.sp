@@ -5,6 +5,9 @@ output noise of the follower, 10 Hz to 1 MHz
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
 .options method=gear reltol=1e-4
+* 1 TOhm from every node to ground lets source stepping find the operating point, which
+* gmin stepping and the transient fallback miss on the whole macro
+.options rshunt=1e12
 * klu gives wrong .noise results, so the sparse solver is forced
 .options sparse
 

@@ -42,9 +42,13 @@ Operating point that ngspice could not find
 
 With the MCS and FCS in place, ngspice's gmin and source stepping failed on the whole macro, and
 the fallback transient operating point left the follower at a rail with 9 mA drawn, which made the
-AC benches report 50 dB of gain. Every simulation now runs with rshunt=1e12 (1 TOhm from each
-node to ground), with which source stepping converges to the true operating point. The shunt
-carries at most 3.6 pA, under 1 percent of the smallest bias current in the macro (the FCS leak).
+AC benches report 50 dB of gain. The AC and noise benches now run with rshunt=1e12 (1 TOhm from
+each node to ground), with which source stepping converges to the true operating point. The
+shunt carries at most 3.6 pA, under 1 percent of the smallest bias current in the macro (the FCS
+leak). The transient benches run without it, because with it the function bench stopped on a
+time step too small at the ibias node in three of the five corners, one corner in each whole
+run. They start from ngspice's transient operating point and rest at least 50 us before their
+first measurement.
 
 Right-half-plane pole from impact ionisation
 -------------------------------------------
