@@ -12,6 +12,9 @@ unity-gain loop phase margin with the boost held at its peak
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 250n
+* pin and wire capacitance of the bias source; without it ngspice can stop on a time
+* step too small at ibias
+cbias ibias 0 1p
 vspeed speed_drive 0 {speed*vdd}
 rspeed speed_drive speed 1k
 

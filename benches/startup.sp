@@ -10,6 +10,9 @@ start-up of the follower from a supply and bias ramp
 * supply, bias and speed level rise together
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 ibias vdd ibias pwl(0 0 {ramp} 250n)
+* pin and wire capacitance of the bias source; without it ngspice can stop on a time
+* step too small at ibias
+cbias ibias 0 1p
 vspeed speed_drive 0 pwl(0 0 {ramp} {speed*vdd})
 rspeed speed_drive speed 1k
 

@@ -9,6 +9,9 @@ output swing into 100 kOhm to mid-supply
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 250n
+* pin and wire capacitance of the bias source; without it ngspice can stop on a time
+* step too small at ibias
+cbias ibias 0 1p
 vspeed speed_drive 0 {speed*vdd}
 rspeed speed_drive speed 1k
 

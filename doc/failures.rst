@@ -45,10 +45,19 @@ the fallback transient operating point left the follower at a rail with 9 mA dra
 AC benches report 50 dB of gain. The AC and noise benches now run with rshunt=1e12 (1 TOhm from
 each node to ground), with which source stepping converges to the true operating point. The
 shunt carries at most 3.6 pA, under 1 percent of the smallest bias current in the macro (the FCS
-leak). The transient benches run without it, because with it the function bench stopped on a
-time step too small at the ibias node in three of the five corners, one corner in each whole
-run. They start from ngspice's transient operating point and rest at least 50 us before their
-first measurement.
+leak). The transient benches run without it and start from ngspice's transient operating
+point, resting at least 20 us before their first measurement.
+
+Time step too small at ibias
+----------------------------
+
+In each whole run one or more transient runs stopped with a time step too small at the ibias
+node, at a different corner and bench each time (function at ss_cold, ss_hot and ff_cold, one
+offset sample, the low-power wake-up sequence at ff_cold), with or without the node shunt. An
+ideal 250 nA source drives that node straight into a weak-inversion diode with only gate
+capacitance on it. A tighter abstol (1e-14) cleared one case and not the others. Every bench
+now puts 1 pF on ibias, the pin and wire capacitance of a real bias source, with which all three
+failing runs completed.
 
 Right-half-plane pole from impact ionisation
 -------------------------------------------
