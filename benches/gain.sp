@@ -4,15 +4,14 @@ open-loop dc gain with the loop closed at dc only
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 250n
-* pin and wire capacitance of the bias source; without it ngspice can stop on a time
-* step too small at ibias
+* pin and wire capacitance of the bias source
 cbias ibias 0 1p
 vspeed speed_drive 0 {speed*vdd}
 rspeed speed_drive speed 1k

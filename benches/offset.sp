@@ -1,18 +1,20 @@
 offset and rest power of the follower at one input level
 .param vdd=3.3 speed=0 vcm=1.65
+.param powerup=10u
 .param stop=300u
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
-vsupply vdd 0 {vdd}
-ibias vdd ibias 250n
-* pin and wire capacitance of the bias source; without it ngspice can stop on a time
-* step too small at ibias
+* supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
+* the whole macro at full supply and its transient fallback can leave a flag half on
+vsupply vdd 0 pwl(0 0 {powerup} {vdd})
+ibias vdd ibias pwl(0 0 {powerup} 250n)
+* pin and wire capacitance of the bias source
 cbias ibias 0 1p
-vspeed speed_drive 0 {speed*vdd}
+vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})
 rspeed speed_drive speed 1k
 
 vdrive drive 0 {vcm}

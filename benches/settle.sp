@@ -1,6 +1,7 @@
 settle of the follower on a 1.0 V step up and down
 .param vdd=3.3 speed=0
-.param rest={speed > 0.5 ? 20u : 50u}
+.param powerup=10u
+.param rest={speed > 0.5 ? 60u : 100u}
 .param window={speed > 0.5 ? 40u : 100u}
 .param rise={rest} fall={rest + window} stop={rest + 2*window}
 .param maxstep={window/2000}
@@ -8,14 +9,15 @@ settle of the follower on a 1.0 V step up and down
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
-vsupply vdd 0 {vdd}
-ibias vdd ibias 250n
-* pin and wire capacitance of the bias source; without it ngspice can stop on a time
-* step too small at ibias
+* supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
+* the whole macro at full supply and its transient fallback can leave a flag half on
+vsupply vdd 0 pwl(0 0 {powerup} {vdd})
+ibias vdd ibias pwl(0 0 {powerup} 250n)
+* pin and wire capacitance of the bias source
 cbias ibias 0 1p
-vspeed speed_drive 0 {speed*vdd}
+vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})
 rspeed speed_drive speed 1k
 
 * step

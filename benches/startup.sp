@@ -5,13 +5,12 @@ start-up of the follower from a supply and bias ramp
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
 * supply, bias and speed level rise together
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 ibias vdd ibias pwl(0 0 {ramp} 250n)
-* pin and wire capacitance of the bias source; without it ngspice can stop on a time
-* step too small at ibias
+* pin and wire capacitance of the bias source
 cbias ibias 0 1p
 vspeed speed_drive 0 pwl(0 0 {ramp} {speed*vdd})
 rspeed speed_drive speed 1k

@@ -1,7 +1,8 @@
 settling over a duty-cycled sequence of steps and output kicks
 .param vdd=3.3 speed=0
+.param powerup=10u
 .param dwell={speed > 0.5 ? 20u : 80u}
-.param rest={speed > 0.5 ? 20u : 50u}
+.param rest={speed > 0.5 ? 60u : 100u}
 .param mid={vdd/2} low=0.3 high={vdd - 0.3}
 .param edge=10n
 
@@ -19,14 +20,15 @@ settling over a duty-cycled sequence of steps and output kicks
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
-vsupply vdd 0 {vdd}
-ibias vdd ibias 250n
-* pin and wire capacitance of the bias source; without it ngspice can stop on a time
-* step too small at ibias
+* supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
+* the whole macro at full supply and its transient fallback can leave a flag half on
+vsupply vdd 0 pwl(0 0 {powerup} {vdd})
+ibias vdd ibias pwl(0 0 {powerup} 250n)
+* pin and wire capacitance of the bias source
 cbias ibias 0 1p
-vspeed speed_drive 0 {speed*vdd}
+vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})
 rspeed speed_drive speed 1k
 
 * steps 1 to 20 go up and back at mid-supply: 2, 5, 10, 15, 20, 30, 50, 100, 300 mV and 1 V

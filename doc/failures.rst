@@ -45,40 +45,34 @@ the fallback transient operating point left the follower at a rail with 9 mA dra
 AC benches report 50 dB of gain. The AC and noise benches now run with rshunt=1e12 (1 TOhm from
 each node to ground), with which source stepping converges to the true operating point. The
 shunt carries at most 3.6 pA, under 1 percent of the smallest bias current in the macro (the FCS
-leak). The transient benches run without it and start from ngspice's transient operating
-point, resting at least 20 us before their first measurement.
+leak). The transient benches run without it (see below).
 
 Time step too small at ibias
 ----------------------------
 
 In each whole run one or more transient runs stopped with a time step too small at the ibias
-node, at a different corner and bench each time (function at ss_cold, ss_hot and ff_cold, one
-offset sample, the low-power wake-up sequence at ff_cold), with or without the node shunt. An
-ideal 250 nA source drives that node straight into a weak-inversion diode with only gate
-capacitance on it. A tighter abstol (1e-14) cleared one case and not the others. Every bench
-now puts 1 pF on ibias, the pin and wire capacitance of a real bias source, with which all three
-failing runs completed.
+node, at a different corner and bench each time (function at ss_cold, ss_hot and ff_cold, some
+offset samples, the low-power wake-up sequence at ff_cold and ss_hot), with or without the node
+shunt. The failing runs were deterministic but fragile: saving every node or moving the maximum
+step made a failing run pass. Neither 1 pF on ibias (the bench source's pin capacitance, which
+the benches keep) nor a tighter abstol with cshunt cleared all of them. With reltol tightened
+from 1e-4 to 1e-5 all eleven failing runs of one pass completed, so every bench now runs at
+reltol=1e-5.
 
-Right-half-plane pole from impact ionisation
--------------------------------------------
+The transient benches used to start from ngspice's transient operating point, which on the
+whole macro could leave a flag half on and the boost running (370 uA drawn at rest). They now
+ramp the supply, the bias current and the speed level up from zero over 10 us, as the startup
+bench does, and rest 50 to 300 us before their first measurement.
 
-Once the operating point converged, the stability bench refused every low-power run because the
-loop gain started near -180 degrees: 123 dB with a phase of -178 degrees at 1 mHz, turning to -90
-degrees above 0.1 Hz. The open loop had a right-half-plane pole near 0.05 Hz, and an open-loop DC
-sweep of inn was bistable, with no stable point between the rails. The closed loop was stable by
-the Nyquist criterion, which is why the transient benches settled. The cause was impact
-ionisation in the class-AB NMOS Mabn, which held all of gp - gn (2.16 V at tt). Its substrate
-current (4.6 pA) rises as gn falls, a conductance of about -160 pS on the common mode of gp and
-gn, while the cascoded summing branches held only +50 pS there. Returning that substrate current
-to gp in a scratch run removed the pole, which confirmed the cause.
+Pole ratio under the plan's rule
+--------------------------------
 
-The first fix shortened the NMOS summing cascodes from 2 um to 0.5 um, which raises the
-conductance at gn to 307 pS. That was enough at tt but not at ff_cold and ff_hot, where the
-higher supply and the fast process raise the substrate current, and the whole run still found
-the pole there. Mabn now has a cascode, Mabcascode, whose gate sits one diode above the class-AB
-gate line (Mrefn3 in the reference stack), so Mabn holds about 0.5 V and the cascode the rest.
-In scratch AC runs of the bias, gm and output cells the phase at 1 mHz is within 6 degrees of 0
-at tt, ss and ff, hot and cold, in both ranges. The short summing cascodes were kept, because
-with 2 um cascodes ff_hot in low power still showed the pole. This departs from the plan's note of
-cascodes 2 um long or more, which was given for gain. The DC gain stays above 100 dB at every
-corner run.
+With 3 pF Miller capacitors the phase margins met their rows, but an operating-point run of the
+bias, gm and output cells at tt with 200 pF gave a pole ratio X = (gm_out/gm_in)(Cc/CL) of 2.19
+idle and 1.82 boosted in low power, and 2.83 and 2.08 in the fast range, against the plan's 3 and
+2.2. The input pairs run deeper in weak inversion than the plan assumed (1.45 uS for both pairs
+against 1.2 uS), and the output pair gives 106 uS at 2.1 uA against 135 uS. The Miller
+capacitors were raised to 4.2 pF each (53 x 53 um), which gives X = 3.06 and 2.55 in low power
+and 3.96 and 2.91 in the fast range. The summing-mirror poles stay 5.8 to 19 times above the
+unity-gain frequency in every state, and the idle unity-gain frequency in low power falls from
+38 kHz to 28 kHz.

@@ -48,15 +48,15 @@ C {sg13g2_pr/rhigh.sym} 300 680 0 0 {name=Rzp w=1e-6 l=7e-6 model=rhigh body=vss
 C {lab_pin.sym} 300 650 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 300 710 0 0 {name=l18 lab=miller_p}
 T {10 kohm, near 1/gm of the idle output pair} 340 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=Ccp model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=Ccp model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 770 0 0 {name=l19 lab=miller_p}
 C {lab_pin.sym} 300 830 0 0 {name=l20 lab=gp}
-T {3 pF, pole ratio 3 at 200 pF} 340 790 0 0 0.2 0.2 {}
+T {4.2 pF, pole ratio 3 at 200 pF idle and 2.5 boosted at tt} 340 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 680 0 0 {name=Rzn w=1e-6 l=7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 650 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 700 710 0 0 {name=l22 lab=miller_n}
 T {matches Rzp} 740 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=Ccn model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=Ccn model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 770 0 0 {name=l23 lab=miller_n}
 C {lab_pin.sym} 700 830 0 0 {name=l24 lab=gn}
 T {matches Ccp} 740 790 0 0 0.2 0.2 {}
