@@ -23,7 +23,8 @@ test or run that covers it. Rows of the locked limits are named as in signoff/at
      - Fold, mirror and cascode devices are sized for the largest current that they carry
        (3.2 uA in the mirrors, 1.6 uA in the cascodes) at an inversion coefficient of 2 or less,
        and ncas and pcas come from narrow diodes on the boosted reference, so they follow the
-       boost.
+       boost. The NMOS summing cascodes are 0.5 um long rather than 2 um, for the reason given
+       in the design failures.
      - settle and stability_boost rows in both ranges; the fold-node margins printed by
        stability_boost under the project's own row fold_margin.
    * - R2
@@ -31,8 +32,10 @@ test or run that covers it. Rows of the locked limits are named as in signoff/at
        leave 50 to 53 degrees idle and 34 to 44 degrees boosted.
      - high
      - Output current 2.1 uA in low power and 14 times that in the fast range from the
-       class-AB reference lines, Miller capacitors of 3 pF on each output gate, summing-mirror
-       poles kept above 3 times the unity-gain frequency by low-capacitance mirrors.
+       class-AB reference lines, Miller capacitors of 4.2 pF on each output gate. At tt with
+       200 pF the pole ratio is 3.06 idle and 2.55 boosted in low power, 3.96 and 2.91 in the
+       fast range, and the summing-mirror poles are 5.8 to 19 times the unity-gain frequency
+       (scratch operating-point run of the bias, gm and output cells, not kept in CI).
      - pm_idle and pm_boost at every corner and load; the project's own rows pm_idle_target
        and pm_boost_target hold the schematic to 62 and 52 degrees at 200 pF.
    * - R3

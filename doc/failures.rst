@@ -57,7 +57,9 @@ shunt. The failing runs were deterministic but fragile: saving every node or mov
 step made a failing run pass. Neither 1 pF on ibias (the bench source's pin capacitance, which
 the benches keep) nor a tighter abstol with cshunt cleared all of them. With reltol tightened
 from 1e-4 to 1e-5 all eleven failing runs of one pass completed, so every bench now runs at
-reltol=1e-5.
+reltol=1e-5. The next whole run still lost 4 of 180 offset samples in the fast range at 0.3 V,
+20 us into the power-up, with the offset bench's maximum step of 1 us. At 0.5 us all four
+completed.
 
 The transient benches used to start from ngspice's transient operating point, which on the
 whole macro could leave a flag half on and the boost running (370 uA drawn at rest). They now
