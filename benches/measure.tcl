@@ -158,6 +158,42 @@ proc measure::worst_of {values} {
     return [list $index $worst]
 }
 
+# smallest value of a name-value list and its name; the first one wins a tie
+proc measure::least_of {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2 != 0} {
+        error "expected name and value pairs, got \"$pairs\""
+    }
+    set least {}
+    foreach {name value} $pairs {
+        set value [number $value]
+        if {$least eq "" || $value < [lindex $least 1]} {
+            set least [list $name $value]
+        }
+    }
+    return $least
+}
+
+# one line of name and value pairs, as ngspice's echo writes them
+proc measure::read_pairs {path} {
+    if {![file isfile $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text eq "" || [llength $text] % 2 != 0} {
+        error "$path does not hold name and value pairs"
+    }
+    set pairs {}
+    foreach {name value} $text {
+        if {[dict exists $pairs $name]} {
+            error "$path names $name twice"
+        }
+        dict set pairs $name [number $value]
+    }
+    return $pairs
+}
+
 proc measure::worst_window_mean {times values start end width} {
     if {$width <= 0} {
         error "window width must be positive"

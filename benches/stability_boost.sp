@@ -54,30 +54,7 @@ let cascode_bottom_left = v(xdut.xgm.mirror_bottom) - v(xdut.xgm.bottom_left)
 let cascode_bottom_right = v(xdut.gn) - v(xdut.xgm.bottom_right)
 let cascode_top_left = v(xdut.xgm.top_left) - v(xdut.xgm.mirror_top)
 let cascode_top_right = v(xdut.xgm.top_right) - v(xdut.gp)
-let margin = fold_bottom_left
-if fold_bottom_right < margin
-  let margin = fold_bottom_right
-end
-if fold_top_left < margin
-  let margin = fold_top_left
-end
-if fold_top_right < margin
-  let margin = fold_top_right
-end
-if cascode_bottom_left < margin
-  let margin = cascode_bottom_left
-end
-if cascode_bottom_right < margin
-  let margin = cascode_bottom_right
-end
-if cascode_top_left < margin
-  let margin = cascode_top_left
-end
-if cascode_top_right < margin
-  let margin = cascode_top_right
-end
-let fold_margin_mv = margin*1e3
-print fold_margin_mv
+echo "fold_bottom_left $&fold_bottom_left fold_bottom_right $&fold_bottom_right fold_top_left $&fold_top_left fold_top_right $&fold_top_right cascode_bottom_left $&cascode_bottom_left cascode_bottom_right $&cascode_bottom_right cascode_top_left $&cascode_top_left cascode_top_right $&cascode_top_right" > fold.dat
 ac dec 40 1m 100meg
 let ratio = -v(out)/v(inn)
 let gain = db(ratio)

@@ -426,6 +426,57 @@ test figure-1.2 {a value that is no number} -body {
     measure::figure rise_us {}
 } -returnCodes error -match glob -result {not a number*}
 
+# least_of and read_pairs
+
+test least_of-1.1 {smallest in the middle} {
+    measure::least_of {a 0.3 b 0.1 c 0.2}
+} {b 0.1}
+
+test least_of-1.2 {smallest first, then last, so the order cannot decide} {
+    list [measure::least_of {b 0.1 a 0.3}] [measure::least_of {a 0.3 b 0.1}]
+} {{b 0.1} {b 0.1}}
+
+test least_of-1.3 {a negative margin wins} {
+    measure::least_of {a 0.2 b -0.05 c 0.1}
+} {b -0.05}
+
+test least_of-1.4 {tie goes to the first} {
+    measure::least_of {a 0.1 b 0.1}
+} {a 0.1}
+
+test least_of-1.5 {odd list fails} -body {
+    measure::least_of {a 0.1 b}
+} -returnCodes error -match glob -result {expected name and value pairs*}
+
+test least_of-1.6 {empty list fails} -body {
+    measure::least_of {}
+} -returnCodes error -match glob -result {expected name and value pairs*}
+
+test least_of-1.7 {a word for a value fails} -body {
+    measure::least_of {a 0.1 b none}
+} -returnCodes error -match glob -result {not a number*}
+
+test read_pairs-1.1 {fold margins of a known file} {
+    set pairs [measure::read_pairs [file join $cases fold.dat]]
+    list [dict size $pairs] [measure::least_of $pairs]
+} {8 {fold_bottom_left 0.2046}}
+
+test read_pairs-1.2 {missing file fails} -body {
+    measure::read_pairs [file join $cases absent.dat]
+} -returnCodes error -match glob -result {no data file*}
+
+test read_pairs-1.3 {an unexpanded ngspice variable fails} -body {
+    measure::read_pairs [file join $cases fold_garbled.dat]
+} -returnCodes error -match glob -result {not a number*}
+
+test read_pairs-1.4 {a name given twice fails} -body {
+    measure::read_pairs [file join $cases fold_twice.dat]
+} -returnCodes error -match glob -result {*names fold_bottom_left twice}
+
+test read_pairs-1.5 {empty file fails} -body {
+    measure::read_pairs [file join $cases empty.dat]
+} -returnCodes error -match glob -result {*does not hold name and value pairs}
+
 cleanupTests
 
 file delete -force [temporaryDirectory]
