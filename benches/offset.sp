@@ -23,7 +23,7 @@ rsource drive inp 1k
 xdut vdd 0 inp out out ibias speed atrestboost
 cload out 0 100p
 
-.tran 0.5u {stop} 0 0.5u
+.tran 0.2u {stop} 0 0.2u
 
 .control
 set num_threads=1

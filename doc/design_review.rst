@@ -52,10 +52,13 @@ test or run that covers it. Rows of the locked limits are named as in signoff/at
        unboosted in 43 to 48 us at ss_hot, and the zone is 3.2 offset sigmas wide at -40 C.
      - medium
      - Dead zone of 16 mV at 27 C (12.5 mV at -40 C, 19 mV at 85 C), hold node charged by a
-       sink of 1.7 times the sense current, decay from a leak on the hold capacitor.
+       sink of 1.7 times the sense current, decay from a leak on the hold capacitor. Either
+       flag empties a stretch node that a copy of the sense current refills, so the attack
+       switch stays closed for 1.2 us (low power) or 0.2 us (fast) after even a 50 ns flag,
+       and the peak is reached within 0.7 us (FCS scratch bench, tt).
      - wakeup rows at tt and the project's own rows wakeup_lp_corners and
-       wakeup_fast_corners at every corner. A flag shorter than the attack gives only a part of
-       the peak; this stands open in signoff/pending under fcs_short_flag.
+       wakeup_fast_corners at every corner, including the 18 mV steps at the dead-zone edge
+       near each rail.
    * - R5
      - Halving the FCS scale factor leaves fast settling within its row, so that fault would
        not be caught.

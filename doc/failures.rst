@@ -78,3 +78,15 @@ capacitors were raised to 4.2 pF each (53 x 53 um), which gives X = 3.06 and 2.5
 and 3.96 and 2.91 in the fast range. The summing-mirror poles stay 5.8 to 19 times above the
 unity-gain frequency in every state, and the idle unity-gain frequency in low power falls from
 38 kHz to 28 kHz.
+
+Partial peak on a short flag
+----------------------------
+
+The first FCS closed its attack switches only while a flag was on, so a flag shorter than the
+attack left a fraction of the peak: 0.2 percent of it after a 50 ns flag in low power and 2
+percent in the fast range (FCS scratch bench, tt). Either flag now pulls a stretch node to
+ground within a few nanoseconds, and a PMOS copy of the sense current refills it through about
+30 fF, so the one remaining switch stays closed for 1.2 us at 50 nA and 0.2 us at 400 nA. A 50 ns
+flag now reaches 98 percent (low power) and 96 percent (fast) of the full peak. Because the
+switch now opens slowly, the boost falls to 1/e after 12.5 to 13.2 us in low power instead of
+6.2 to 6.7 us, while the time constant of the decay itself is unchanged.

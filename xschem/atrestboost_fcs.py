@@ -10,6 +10,9 @@ LEAK = dict(w='0.5u', l='60u')    # decay leak
 CAP = dict(w='5e-6', l='5e-6')
 SW = dict(w='1u', l='0.5u')
 INV = dict(w='0.5u', l='1u')
+PULL = dict(w='1u', l='0.5u')     # stretch pull-down, empties the stretch node within a few ns
+REARM = dict(w='4u', l='4u')      # same as the psense diode, so it copies Is
+STRETCH_CAP = dict(w='4e-6', l='4e-6')  # 30 fF with the gates, Is reaches switch-off in 1.2 us at 50 nA
 
 ports = [('vdd', 'ipin'), ('vss', 'ipin'), ('flagp', 'ipin'), ('flagn', 'ipin'),
          ('nsense', 'ipin'), ('psense', 'ipin'), ('boost', 'opin')]
@@ -21,20 +24,23 @@ def p(name, d, g, s, pp, note, b='vdd'):
     return ('pmos', name, dict(d=d, g=g, s=s, b=b), pp, note)
 
 rows = [
-    [p('M1', 'flagnb', 'flagn', 'vdd', INV, 'local inverter, pmos switch needs low gate'),
-     p('M3', 'diode', 'flagp', 'hold', SW, 'switch on flagp'),
-     p('M4', 'diode', 'flagnb', 'hold', SW, 'switch on inverted flagn'),
+    [p('M1', 'flagpb', 'flagp', 'vdd', INV, 'local inverter, flagp pull-down needs high gate'),
+     p('M18', 'stretch', 'psense', 'vdd', REARM, 'rearm, copies Is so the stretch scales with Is'),
+     p('M4', 'diode', 'stretch', 'hold', SW, 'switch, closed while stretch is low'),
      p('M5', 'diode', 'hold', 'vdd', OUT, 'hold diode, same as one output unit'),
      p('M7', 'hold', 'psense', 'vdd', LEAK, 'leak sets decay, long l'),
      ('cap', 'C1', dict(c0='hold', c1='vdd'), CAP, 'hold cap, trims decay')],
-    [n('M2', 'flagnb', 'flagn', 'vss', INV, 'local inverter'),
-     None, None,
+    [n('M2', 'flagpb', 'flagp', 'vss', INV, 'local inverter'),
+     n('M16', 'stretch', 'flagn', 'vss', PULL, 'pull-down on flagn, many times Is'),
+     n('M17', 'stretch', 'flagpb', 'vss', PULL, 'pull-down on flagp, many times Is'),
      n('M6', 'diode', 'nsense', 'vss', SINK, 'attack sink 1.7 x Is sets the peak'),
-     None, None],
+     None,
+     ('cap', 'C2', dict(c0='stretch', c1='vdd'), STRETCH_CAP, 'stretch cap, sets the stretch with Is')],
     [p(f'M{8 + i}', 'boost', 'hold', 'vdd', OUT, 'output unit, 1/8 of peak') for i in range(4)],
     [p(f'M{12 + i}', 'boost', 'hold', 'vdd', OUT, 'output unit, 1/8 of peak') for i in range(4)],
 ]
-notes = [(0, -120, 'flag on: hold settles at the diode vsg of the sink; flag off: the leak lifts hold and the output decays')]
+notes = [(0, -160, 'either flag pulls stretch low and closes the switch; m18 lifts it back with Is, so even a short flag keeps the switch closed for the attack time'),
+         (0, -120, 'flag on: hold settles at the diode vsg of the sink; switch open: the leak lifts hold and the output decays')]
 
 here = os.path.dirname(os.path.abspath(__file__))
 write_sch(os.path.join(here, 'atrestboost_fcs.sch'), ports, rows, notes, 'atrestboost_fcs.py')
