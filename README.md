@@ -50,7 +50,29 @@ to inp and inn.
 
 ## Results at tt
 
-RESULTS
+All figures come from the schematic (the leaf netlists with estimated wire loads), as printed
+by `signoff run signoff/atrestboost.toml` with its benches in benches/. The worst corner column
+covers tt, ss_cold, ss_hot, ff_cold and ff_hot where the row is run at every corner.
+
+| Row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
+|---|---|---|---|---|
+| quiescent power, ibias included (quiescent) | at most 30 uW | 13.8 uW | | tt only |
+| 1.0 V step settling to 2 mV, rise (settle) | at most 40 / 10 us | 8.4 us | 2.5 us | 10.4 / 3.1 us, ss_hot |
+| 1.0 V step settling to 2 mV, fall (settle) | at most 40 / 10 us | 8.3 us | 2.4 us | 9.9 / 2.9 us, ss_hot |
+| open-loop DC gain (gain) | at least 85 dB | 113 dB | 123 dB | 106 dB, ss_hot |
+| phase margin, boost idle, 10 to 200 pF (stability) | at least 55 deg | 70.6 deg | 75.6 deg | 68.8 deg, ff_hot |
+| phase margin, boost held, 10 to 200 pF (stability_boost) | at least 45 deg | 70.3 deg | 79.3 deg | 66.9 deg, ff_hot |
+| output noise, 10 Hz to 1 MHz (noise) | at most 100 uVrms | 48.4 uVrms | 47.7 uVrms | 55.6 uVrms, ff_hot |
+| offset sigma, 30 samples, 0.3 / 1.65 / 3.0 V (offset) | at most 3 mV | 1.86 / 1.04 / 1.54 mV | 1.89 / 1.02 / 1.49 mV | tt only |
+| rest power of every offset sample (offset) | at most 30 uW | 17.0 uW | | tt only |
+| wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 25.6 us | 6.8 us | 31.6 us ss_hot / 7.4 us ss_cold |
+| staircase error (function) | at most 5 mV | 0.61 mV | 0.03 mV | 0.61 mV, tt |
+| start-up to 2 mV (startup) | at most 100 us | 17.4 us | 10.5 us | 18.8 us, ss_hot |
+| swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.7 / 2.2 mV | | 3.4 / 2.9 mV, ss_hot |
+| low-power quiescent power (quiescent, stretch) | at most 15 uW | 13.8 uW | | tt only |
+
+The model rows (the real-number model's fast-range settling against the transistors) are not
+built yet and stand in signoff/pending with the layout and the other parts that come later.
 
 ## Use
 
