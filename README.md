@@ -11,24 +11,20 @@ follows Far, "Class AB Amplifier With Noise Reduction, Speed Boost, Gain Enhance
 Low Power", sections on the minimum-current selector and the floating current summation.
 
 ```
-                        speed    ibias
-                          |        |
-                   +------v--------v------+  nb pb ncas pcas
-          +------->|   atrestboost_bias   |--------------------+
-          |  boost |                      |  nab pab           |
-          |        +----------------------+-------------+      |
-          |              | nsense psense                |      |
-          |              v                              v      v
-   +------+-------+   +-------------+          +-------------------+
-   |atrestboost_fcs|<--|atrestboost_ |          |  atrestboost_gm   |
-   | attack, decay | f |    mcs      |   inp -->| pairs, folded     |
-   +---------------+ l | sense pairs |   inn -->| cascode summing   |
-                     a |  selectors  |          +---------+---------+
-                     g +------^------+                 gp | gn
-                     s        |                 +---------v---------+
-                       sensep sensen            | atrestboost_output|--> out
-                       (inp, inn in the macro)  | class-AB, Miller  |
-                                                +-------------------+
+              ibias   speed
+                |       |
+          +-----v-------v-----+  nb pb ncas pcas      +--------------------+
+          |                   |---------------------->|   atrestboost_gm   |<-- inp
+   +----->| atrestboost_bias  |                       |   input pairs,     |<-- inn
+   |      |                   |  nab pab              |   folded cascode   |
+   |      +-------------------+--------------------+  +---------+----------+
+   | boost        | nsense psense                  |         gp |  gn
+   |              v                                |  +---------v----------+
++--+--------------+-+  flagp  +-----------------+  +-->| atrestboost_output |--> out
+|  atrestboost_fcs  |<--------| atrestboost_mcs |     |  class-AB, Miller  |
+| attack and decay  |  flagn  | sense pairs     |     +--------------------+
++-------------------+<--------| and selectors   |<-- sensep, sensen
+                              +-----------------+
 ```
 
 ## Pins
