@@ -51,7 +51,7 @@ test or run that covers it. Rows of the locked limits are named as in signoff/at
      - The dead zone is proportional to absolute temperature, so a step at its edge settles
        unboosted in 43 to 48 us at ss_hot, and the zone is 3.2 offset sigmas wide at -40 C.
      - medium
-     - Dead zone of 16 mV at 27 C (12.5 mV at -40 C, 19 mV at 85 C), hold node charged by a
+     - Dead zone of 16 mV at 27 C (12.5 mV at -40 C, 19 mV at 85 C, MCS scratch bench), hold node charged by a
        sink of 1.7 times the sense current, decay from a leak on the hold capacitor. Either
        flag empties a stretch node that a copy of the sense current refills, so the attack
        switch stays closed for 1.2 us (low power) or 0.2 us (fast) after even a 50 ns flag,

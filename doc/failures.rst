@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was designed, with its cause and its fix.
+Each failure met while the first circuit was designed, with its cause and its fix. Every figure
+here comes from the schematic: scratch ngspice runs of the cells that each note names, or the
+project's benches through `signoff sim` at one corner or a whole `signoff run`, as stated.
 
 Left summing cascode in triode, fast range boosted
 --------------------------------------------------
@@ -20,13 +22,13 @@ Output current scaling only 8 times in the fast range
 
 With class-AB control referred to nb and pb alone, the fast idle output current was 8.5 times
 the low-power one instead of 12 to 16 times, and the fast phase margin at 200 pF was 59.5
-degrees at tt. The output cell now takes its own reference lines nab and pab, with a switched
+degrees at tt (scratch operating-point and AC runs of the bias, gm and output cells). The output cell now takes its own reference lines nab and pab, with a switched
 segment of 3/8 of a unit in the fast range, which gives 14.4 times.
 
 Output step while the boost decays
 ----------------------------------
 
-The first wake-up run at tt missed the fast-range row: a step from mid-supply down to 0.3 V
+The first `signoff sim` of the wake-up bench at tt missed the fast-range row: a step from mid-supply down to 0.3 V
 settled in 16 us against 10 us. The output had settled after 4 us, but when the flags released
 and the boost decayed, it moved 3 mV away and crept back. The output gates swing with the output
 current, and with a 50 um output PMOS the gate gp moved 0.26 V while gn moved 0.22 V as the
@@ -34,8 +36,9 @@ current fell. The Miller capacitors turned that difference into a current that t
 had to supply, which is an input error of about 3 mV with one pair on. Doubling the output PMOS
 to 100 um (and its class-AB replica to 8 um) makes the two gate swings equal, and the error
 during a 2 us decay fell to 0.4 mV at 0.3 V and 0.1 mV at mid-supply in a scratch run of the
-bias, gm and output cells with an ideal decaying boost current. The same step now settles in
-under 5 us, and the phase margin at 200 pF rose by 1 to 5 degrees.
+bias, gm and output cells with an ideal decaying boost current. In the next `signoff sim` of the
+wake-up bench at tt the fast-range sequence settled in 4.9 us, and the phase margin at 200 pF
+rose by 1 to 5 degrees (scratch AC runs). With the later 4.2 pF Miller capacitors it is 6.8 us.
 
 Operating point that ngspice could not find
 -------------------------------------------
@@ -58,8 +61,9 @@ step made a failing run pass. Neither 1 pF on ibias (the bench source's pin capa
 the benches keep) nor a tighter abstol with cshunt cleared all of them. With reltol tightened
 from 1e-4 to 1e-5 all eleven failing runs of one pass completed, so every bench now runs at
 reltol=1e-5. The next whole run still lost 4 of 180 offset samples in the fast range at 0.3 V,
-20 us into the power-up, with the offset bench's maximum step of 1 us. At 0.5 us all four
-completed.
+20 us into the power-up, with the offset bench's maximum step of 1 us, and the run after it lost
+2 with 0.5 us. With 0.2 us the offset bench completed all 180 samples in the last two whole
+runs.
 
 The transient benches used to start from ngspice's transient operating point, which on the
 whole macro could leave a flag half on and the boost running (370 uA drawn at rest). They now
@@ -69,8 +73,8 @@ bench does, and rest 50 to 300 us before their first measurement.
 Pole ratio under the plan's rule
 --------------------------------
 
-With 3 pF Miller capacitors the phase margins met their rows, but an operating-point run of the
-bias, gm and output cells at tt with 200 pF gave a pole ratio X = (gm_out/gm_in)(Cc/CL) of 2.19
+With 3 pF Miller capacitors the phase margins met their rows, but a scratch operating-point run
+of the bias, gm and output cells at tt with 200 pF gave a pole ratio X = (gm_out/gm_in)(Cc/CL) of 2.19
 idle and 1.82 boosted in low power, and 2.83 and 2.08 in the fast range, against the plan's 3 and
 2.2. The input pairs run deeper in weak inversion than the plan assumed (1.45 uS for both pairs
 against 1.2 uS), and the output pair gives 106 uS at 2.1 uA against 135 uS. The Miller

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schematic_writer import write_sch, write_sym
+from schematic_writer import n, p, write_sch, write_sym
 
 OUT = dict(w='4u', l='1u')        # output unit, also the hold diode
 SINK = dict(w='3.4u', l='4u')     # attack sink, 1.7 x Is
@@ -16,12 +16,6 @@ STRETCH_CAP = dict(w='4e-6', l='4e-6')  # 30 fF with the gates, Is reaches switc
 
 ports = [('vdd', 'ipin'), ('vss', 'ipin'), ('flagp', 'ipin'), ('flagn', 'ipin'),
          ('nsense', 'ipin'), ('psense', 'ipin'), ('boost', 'opin')]
-
-def n(name, d, g, s, p, note, b='vss'):
-    return ('nmos', name, dict(d=d, g=g, s=s, b=b), p, note)
-
-def p(name, d, g, s, pp, note, b='vdd'):
-    return ('pmos', name, dict(d=d, g=g, s=s, b=b), pp, note)
 
 rows = [
     [p('M1', 'flagpb', 'flagp', 'vdd', INV, 'local inverter, flagp pull-down needs high gate'),

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schematic_writer import write_sch, write_sym
+from schematic_writer import n, p, write_sch, write_sym
 
 # sizes
 SN = dict(w='20u', l='4u')        # nmos sense device
@@ -16,12 +16,6 @@ PULLN = dict(w='2u', l='0.5u')      # flag pull-down
 
 ports = [('vdd', 'ipin'), ('vss', 'ipin'), ('sensep', 'ipin'), ('sensen', 'ipin'),
          ('nsense', 'ipin'), ('psense', 'ipin'), ('flagp', 'opin'), ('flagn', 'opin')]
-
-def n(name, d, g, s, p, note, b='vss'):
-    return ('nmos', name, dict(d=d, g=g, s=s, b=b), p, note)
-
-def p(name, d, g, s, pp, note, b='vdd'):
-    return ('pmos', name, dict(d=d, g=g, s=s, b=b), pp, note)
 
 rows = [
     # nmos pair, loads and copies

@@ -10,6 +10,14 @@ SYM = {'nmos': 'sg13g2_pr/sg13_hv_nmos.sym', 'pmos': 'sg13g2_pr/sg13_hv_pmos.sym
        'res': 'sg13g2_pr/rhigh.sym', 'cap': 'sg13g2_pr/cap_cmim.sym'}
 
 
+def n(name, d, g, s, size, note, b='vss'):
+    return ('nmos', name, dict(d=d, g=g, s=s, b=b), size, note)
+
+
+def p(name, d, g, s, size, note, b='vdd'):
+    return ('pmos', name, dict(d=d, g=g, s=s, b=b), size, note)
+
+
 def attrs(kind, name, p):
     if kind in ('nmos', 'pmos'):
         model = 'sg13_hv_' + kind
