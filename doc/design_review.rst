@@ -32,7 +32,8 @@ test or run that covers it. Rows of the locked limits are named as in signoff/at
        leave 50 to 53 degrees idle and 34 to 44 degrees boosted.
      - high
      - Output current 2.1 uA in low power and 14 times that in the fast range from the
-       class-AB reference lines, Miller capacitors of 4.2 pF on each output gate. At tt with
+       class-AB reference lines (scratch operating-point run at tt), Miller capacitors of
+       4.2 pF on each output gate. At tt with
        200 pF the pole ratio is 3.06 idle and 2.55 boosted in low power, 3.96 and 2.91 in the
        fast range, and the summing-mirror poles are 5.8 to 19 times the unity-gain frequency
        (scratch operating-point run of the bias, gm and output cells, not kept in CI).

@@ -1,7 +1,7 @@
 # atrestboost
 
 atrestboost is a rail-to-rail class-AB unity-gain buffer macro for IHP SG13G2. It idles at about
-4 uA and raises its own bias for the length of a large input step, so a 100 pF tuning or bias
+4.2 uA (13.8 uW at tt in the quiescent bench, schematic) and raises its own bias for the length of a large input step, so a 100 pF tuning or bias
 line of a duty-cycled radio synthesizer is back within 2 mV soon after each wake-up. A
 complementary-input folded-cascode transconductor drives a Monticelli floating class-AB output
 stage with Miller compensation. Two small sense pairs with their own unboosted tails feed a
