@@ -1,7 +1,7 @@
 .subckt atrestboost_core vdd vss inp inn sensep sensen out ibias speed
-xbias vdd vss ibias speed boost nb pb ncas pcas nsense psense nab pab atrestboost_bias
+xbias vdd vss ibias speed boost nb pb ncas pcas nsense psense nab pab unbiased atrestboost_bias
 xgm vdd vss inp inn nb pb ncas pcas gp gn atrestboost_gm
-xoutput vdd vss gp gn out nab pab atrestboost_output
+xoutput vdd vss gp gn out nab pab unbiased atrestboost_output
 xmcs vdd vss sensep sensen nsense psense flagp flagn atrestboost_mcs
 xfcs vdd vss flagp flagn nsense psense boost atrestboost_fcs
 
@@ -15,6 +15,7 @@ cwire_psense psense vss 10f
 cwire_nab nab vss 10f
 cwire_pab pab vss 10f
 cwire_boost boost vss 10f
+cwire_unbiased unbiased vss 10f
 cwire_gp gp vss 20f
 cwire_gn gn vss 20f
 cwire_flagp flagp vss 20f

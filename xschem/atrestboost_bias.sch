@@ -17,6 +17,7 @@ C {opin.sym} 120 120 0 0 {name=p10 lab=nsense}
 C {opin.sym} 120 140 0 0 {name=p11 lab=psense}
 C {opin.sym} 120 160 0 0 {name=p12 lab=nab}
 C {opin.sym} 120 180 0 0 {name=p13 lab=pab}
+C {opin.sym} 120 200 0 0 {name=p14 lab=unbiased}
 T {range decode} 200 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=Minvp l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 100 0 0 {name=l1 lab=speed}
@@ -51,7 +52,7 @@ C {lab_pin.sym} 320 660 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 320 690 0 1 {name=l20 lab=vss}
 T {seven units, 8 times in the fast range} 360 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 780 0 0 {name=Msenseswitch l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 780 0 0 {name=l21 lab=speed}
+C {lab_pin.sym} 280 780 0 0 {name=l21 lab=fastramp}
 C {lab_pin.sym} 320 750 0 1 {name=l22 lab=psense}
 C {lab_pin.sym} 320 780 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 810 0 1 {name=l24 lab=sense_fast}
@@ -88,7 +89,7 @@ C {lab_pin.sym} 1020 220 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 250 0 1 {name=l44 lab=vss}
 T {seven units, 8 times in the fast range} 1060 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 340 0 0 {name=Mmainswitch l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 340 0 0 {name=l45 lab=speed}
+C {lab_pin.sym} 980 340 0 0 {name=l45 lab=fastramp}
 C {lab_pin.sym} 1020 310 0 1 {name=l46 lab=pb}
 C {lab_pin.sym} 1020 340 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1020 370 0 1 {name=l48 lab=main_fast}
@@ -111,10 +112,10 @@ C {lab_pin.sym} 1020 670 0 1 {name=l58 lab=boost_lowpower}
 C {lab_pin.sym} 1020 700 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1020 730 0 1 {name=l60 lab=vss}
 T {other half, peak 16 times in low power} 1060 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 820 0 0 {name=Mboostswitch l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 820 0 0 {name=l61 lab=lowpower}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 820 0 0 {name=Mboostswitch l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 820 0 0 {name=l61 lab=fastramp}
 C {lab_pin.sym} 1020 790 0 1 {name=l62 lab=pb}
-C {lab_pin.sym} 1020 820 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1020 820 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1020 850 0 1 {name=l64 lab=boost_lowpower}
 T {range switch} 1060 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 940 0 0 {name=Mpb l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -173,10 +174,10 @@ C {lab_pin.sym} 1720 970 0 1 {name=l98 lab=vdd}
 C {lab_pin.sym} 1720 1000 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1720 1030 0 1 {name=l100 lab=nab_fast}
 T {3/8 unit, output current 14 times in the fast range} 1760 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1120 0 0 {name=Mnabswitch l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 1120 0 0 {name=l101 lab=lowpower}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1120 0 0 {name=Mnabswitch l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1120 0 0 {name=l101 lab=fastramp}
 C {lab_pin.sym} 1720 1090 0 1 {name=l102 lab=nab_fast}
-C {lab_pin.sym} 1720 1120 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1720 1120 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1720 1150 0 1 {name=l104 lab=nab}
 T {range switch} 1760 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1240 0 0 {name=Mnab l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -198,7 +199,7 @@ C {lab_pin.sym} 2320 1000 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2320 1030 0 1 {name=l116 lab=vss}
 T {3/8 unit} 2360 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1120 0 0 {name=Mpabswitch l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 1120 0 0 {name=l117 lab=speed}
+C {lab_pin.sym} 2280 1120 0 0 {name=l117 lab=fastramp}
 C {lab_pin.sym} 2320 1090 0 1 {name=l118 lab=pab}
 C {lab_pin.sym} 2320 1120 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 2320 1150 0 1 {name=l120 lab=pab_fast}
@@ -209,3 +210,81 @@ C {lab_pin.sym} 2320 1210 0 1 {name=l122 lab=vdd}
 C {lab_pin.sym} 2320 1240 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 2320 1270 0 1 {name=l124 lab=pab}
 T {pab diode, unit} 2360 1230 0 0 0.2 0.2 {}
+T {bias-present sense} 2300 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=Mpresent l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 1 {name=l125 lab=unbiased}
+C {lab_pin.sym} 2380 100 0 0 {name=l126 lab=ibias}
+C {lab_pin.sym} 2420 130 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 2420 100 0 1 {name=l128 lab=vss}
+T {ibias copy 1:1, wins over the leak once ibias is up} 2460 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 250 0 0 {name=Mleak1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 280 0 1 {name=l129 lab=leak1}
+C {lab_pin.sym} 2380 250 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 2420 220 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 2420 250 0 1 {name=l132 lab=vdd}
+T {weak leak, about 75 nA through all four} 2460 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 370 0 0 {name=Mleak2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 400 0 1 {name=l133 lab=leak2}
+C {lab_pin.sym} 2380 370 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 2420 340 0 1 {name=l135 lab=leak1}
+C {lab_pin.sym} 2420 370 0 1 {name=l136 lab=vdd}
+T {leak, in series} 2460 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 490 0 0 {name=Mleak3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 520 0 1 {name=l137 lab=leak3}
+C {lab_pin.sym} 2380 490 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 2420 460 0 1 {name=l139 lab=leak2}
+C {lab_pin.sym} 2420 490 0 1 {name=l140 lab=vdd}
+T {leak, in series} 2460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 610 0 0 {name=Mleak4 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 640 0 1 {name=l141 lab=unbiased}
+C {lab_pin.sym} 2380 610 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 2420 580 0 1 {name=l143 lab=leak3}
+C {lab_pin.sym} 2420 610 0 1 {name=l144 lab=vdd}
+T {leak, in series} 2460 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 760 0 0 {name=Mboostclamp l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 730 0 1 {name=l145 lab=boost}
+C {lab_pin.sym} 2380 760 0 0 {name=l146 lab=unbiased}
+C {lab_pin.sym} 2420 790 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2420 760 0 1 {name=l148 lab=vss}
+T {holds the boost off without ibias} 2460 750 0 0 0.2 0.2 {}
+T {range ramp} 2900 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 100 0 0 {name=Mrampref l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 70 0 1 {name=l200 lab=rampref}
+C {lab_pin.sym} 2980 100 0 0 {name=l201 lab=ibias}
+C {lab_pin.sym} 3020 130 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 3020 100 0 1 {name=l203 lab=vss}
+T {ibias unit, 50 nA, not ranged} 3060 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 250 0 0 {name=Mrampdiode l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 280 0 1 {name=l204 lab=rampref}
+C {lab_pin.sym} 2980 250 0 0 {name=l205 lab=rampref}
+C {lab_pin.sym} 3020 220 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 3020 250 0 1 {name=l207 lab=vdd}
+T {pmos unit for the ramp charge} 3060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=Mrampsource l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 430 0 1 {name=l208 lab=ramp_up}
+C {lab_pin.sym} 2980 400 0 0 {name=l209 lab=rampref}
+C {lab_pin.sym} 3020 370 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 3020 400 0 1 {name=l211 lab=vdd}
+T {charges the ramp at 50 nA} 3060 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 550 0 0 {name=Mrampup l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 580 0 1 {name=l212 lab=fastramp}
+C {lab_pin.sym} 2980 550 0 0 {name=l213 lab=lowpower}
+C {lab_pin.sym} 3020 520 0 1 {name=l214 lab=ramp_up}
+C {lab_pin.sym} 3020 550 0 1 {name=l215 lab=vdd}
+T {closed in the fast range} 3060 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 700 0 0 {name=Mrampdown l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 670 0 1 {name=l216 lab=fastramp}
+C {lab_pin.sym} 2980 700 0 0 {name=l217 lab=lowpower}
+C {lab_pin.sym} 3020 730 0 1 {name=l218 lab=ramp_down}
+C {lab_pin.sym} 3020 700 0 1 {name=l219 lab=vss}
+T {closed in the low-power range} 3060 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 850 0 0 {name=Mrampsink l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 820 0 1 {name=l220 lab=ramp_down}
+C {lab_pin.sym} 2980 850 0 0 {name=l221 lab=ibias}
+C {lab_pin.sym} 3020 880 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 3020 850 0 1 {name=l223 lab=vss}
+T {discharges the ramp at 50 nA} 3060 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=Cramp model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 970 0 0 {name=l224 lab=fastramp}
+C {lab_pin.sym} 3000 1030 0 0 {name=l225 lab=vss}
+T {every range switch follows this ramp, 20 to 40 us to the switch thresholds, so the segments move slowly enough for the loop to follow; 30 um is the largest unit that the layout generator draws} 3060 990 0 0 0.2 0.2 {}

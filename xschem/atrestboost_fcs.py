@@ -6,7 +6,7 @@ from schematic_writer import n, p, write_sch, write_sym
 
 OUT = dict(w='4u', l='1u')        # output unit, also the hold diode
 SINK = dict(w='3.4u', l='4u')     # attack sink, 1.7 x Is
-LEAK = dict(w='0.5u', l='60u')    # decay leak
+LEAK = dict(w='0.5u', l='60u')    # decay leak, four in series
 CAP = dict(w='5e-6', l='5e-6')
 SW = dict(w='1u', l='0.5u')
 INV = dict(w='0.5u', l='1u')
@@ -22,7 +22,7 @@ rows = [
      p('M18', 'stretch', 'psense', 'vdd', REARM, 'rearm, copies Is so the stretch scales with Is'),
      p('M4', 'diode', 'stretch', 'hold', SW, 'switch, closed while stretch is low'),
      p('M5', 'diode', 'hold', 'vdd', OUT, 'hold diode, same as one output unit'),
-     p('M7', 'hold', 'psense', 'vdd', LEAK, 'leak sets decay, long l'),
+     p('M7', 'hold', 'psense', 'decay1', LEAK, 'leak sets decay, long l'),
      ('cap', 'C1', dict(c0='hold', c1='vdd'), CAP, 'hold cap, trims decay')],
     [n('M2', 'flagpb', 'flagp', 'vss', INV, 'local inverter'),
      n('M16', 'stretch', 'flagn', 'vss', PULL, 'pull-down on flagn, many times Is'),
@@ -31,6 +31,9 @@ rows = [
      None,
      ('cap', 'C2', dict(c0='stretch', c1='vdd'), STRETCH_CAP, 'stretch cap, sets the stretch with Is')],
     [p(f'M{8 + i}', 'boost', 'hold', 'vdd', OUT, 'output unit, 1/8 of peak') for i in range(4)],
+    [p('M19', 'decay1', 'psense', 'decay2', LEAK, 'leak in series'),
+     p('M20', 'decay2', 'psense', 'decay3', LEAK, 'leak in series'),
+     p('M21', 'decay3', 'psense', 'vdd', LEAK, 'leak in series, a quarter of one device, so the output error under a dc load follows the decay')],
     [p(f'M{12 + i}', 'boost', 'hold', 'vdd', OUT, 'output unit, 1/8 of peak') for i in range(4)],
 ]
 notes = [(0, -160, 'either flag pulls stretch low and closes the switch; m18 lifts it back with Is, so even a short flag keeps the switch closed for the attack time'),

@@ -39,7 +39,7 @@ T {hold diode, same as one output unit} 1020 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=M7 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l17 lab=hold}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=psense}
-C {lab_pin.sym} 1460 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1460 -30 0 1 {name=l19 lab=decay1}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vdd}
 T {leak sets decay, long l} 1380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
@@ -98,29 +98,47 @@ C {lab_pin.sym} 1060 440 0 0 {name=l54 lab=hold}
 C {lab_pin.sym} 1100 410 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1100 440 0 1 {name=l56 lab=vdd}
 T {output unit, 1/8 of peak} 1020 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=M12 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l57 lab=boost}
-C {lab_pin.sym} -20 660 0 0 {name=l58 lab=hold}
-C {lab_pin.sym} 20 630 0 1 {name=l59 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=M19 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l57 lab=decay1}
+C {lab_pin.sym} -20 660 0 0 {name=l58 lab=psense}
+C {lab_pin.sym} 20 630 0 1 {name=l59 lab=decay2}
 C {lab_pin.sym} 20 660 0 1 {name=l60 lab=vdd}
-T {output unit, 1/8 of peak} -60 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=M13 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 690 0 1 {name=l61 lab=boost}
-C {lab_pin.sym} 340 660 0 0 {name=l62 lab=hold}
-C {lab_pin.sym} 380 630 0 1 {name=l63 lab=vdd}
+T {leak in series} -60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=M20 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 690 0 1 {name=l61 lab=decay2}
+C {lab_pin.sym} 340 660 0 0 {name=l62 lab=psense}
+C {lab_pin.sym} 380 630 0 1 {name=l63 lab=decay3}
 C {lab_pin.sym} 380 660 0 1 {name=l64 lab=vdd}
-T {output unit, 1/8 of peak} 300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 690 0 1 {name=l65 lab=boost}
-C {lab_pin.sym} 700 660 0 0 {name=l66 lab=hold}
+T {leak in series} 300 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=M21 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 690 0 1 {name=l65 lab=decay3}
+C {lab_pin.sym} 700 660 0 0 {name=l66 lab=psense}
 C {lab_pin.sym} 740 630 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 740 660 0 1 {name=l68 lab=vdd}
-T {output unit, 1/8 of peak} 660 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 660 0 0 {name=M15 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 690 0 1 {name=l69 lab=boost}
-C {lab_pin.sym} 1060 660 0 0 {name=l70 lab=hold}
-C {lab_pin.sym} 1100 630 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1100 660 0 1 {name=l72 lab=vdd}
-T {output unit, 1/8 of peak} 1020 710 0 0 0.2 0.2 {}
+T {leak in series, a quarter of one device, so the output error under a dc load follows the decay} 660 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=M12 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 910 0 1 {name=l69 lab=boost}
+C {lab_pin.sym} -20 880 0 0 {name=l70 lab=hold}
+C {lab_pin.sym} 20 850 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 20 880 0 1 {name=l72 lab=vdd}
+T {output unit, 1/8 of peak} -60 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 880 0 0 {name=M13 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 910 0 1 {name=l73 lab=boost}
+C {lab_pin.sym} 340 880 0 0 {name=l74 lab=hold}
+C {lab_pin.sym} 380 850 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 380 880 0 1 {name=l76 lab=vdd}
+T {output unit, 1/8 of peak} 300 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 880 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 910 0 1 {name=l77 lab=boost}
+C {lab_pin.sym} 700 880 0 0 {name=l78 lab=hold}
+C {lab_pin.sym} 740 850 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 740 880 0 1 {name=l80 lab=vdd}
+T {output unit, 1/8 of peak} 660 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 880 0 0 {name=M15 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 910 0 1 {name=l81 lab=boost}
+C {lab_pin.sym} 1060 880 0 0 {name=l82 lab=hold}
+C {lab_pin.sym} 1100 850 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 1100 880 0 1 {name=l84 lab=vdd}
+T {output unit, 1/8 of peak} 1020 930 0 0 0.2 0.2 {}
 T {either flag pulls stretch low and closes the switch; m18 lifts it back with Is, so even a short flag keeps the switch closed for the attack time} 0 -160 0 0 0.3 0.3 {}
 T {flag on: hold settles at the diode vsg of the sink; switch open: the leak lifts hold and the output decays} 0 -120 0 0 0.3 0.3 {}

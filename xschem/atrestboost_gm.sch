@@ -20,7 +20,7 @@ C {lab_pin.sym} 280 100 0 0 {name=l1 lab=mirror_top}
 C {lab_pin.sym} 320 70 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 320 100 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 130 0 1 {name=l4 lab=top_left}
-T {100 um2 for offset, ic under 2 at 3.2 uA} 360 90 0 0 0.2 0.2 {}
+T {100 um2; 400 um2 left ngspice without an operating point of the ac benches} 360 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 100 0 0 {name=M6 l=2.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 100 0 0 {name=l5 lab=mirror_top}
 C {lab_pin.sym} 720 70 0 1 {name=l6 lab=vdd}
@@ -53,13 +53,13 @@ C {lab_pin.sym} 320 520 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 320 550 0 1 {name=l24 lab=mirror_bottom}
 T {1/4 of its stack device} 360 510 0 0 0.2 0.2 {}
 T {fold mirror and cascodes} 200 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 680 0 0 {name=M11 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 680 0 0 {name=M11 l=0.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 680 0 0 {name=l25 lab=ncas}
 C {lab_pin.sym} 320 650 0 1 {name=l26 lab=mirror_bottom}
 C {lab_pin.sym} 320 680 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 710 0 1 {name=l28 lab=bottom_left}
-T {cascode, low ic at 1.6 uA boosted fast; short l keeps the output conductance at gn above the impact-ionisation current of Mabn} 360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 680 0 0 {name=M12 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, wide for 100 mV of fold margin at idle at ss_cold; short l keeps the output conductance at gn above the impact-ionisation current of Mabn} 360 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 680 0 0 {name=M12 l=0.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 680 0 0 {name=l29 lab=ncas}
 C {lab_pin.sym} 720 650 0 1 {name=l30 lab=gn}
 C {lab_pin.sym} 720 680 0 1 {name=l31 lab=vss}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 280 830 0 0 {name=l33 lab=mirror_bottom}
 C {lab_pin.sym} 320 800 0 1 {name=l34 lab=bottom_left}
 C {lab_pin.sym} 320 830 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 860 0 1 {name=l36 lab=vss}
-T {120 um2 for offset, ic under 2 at 3.2 uA} 360 820 0 0 0.2 0.2 {}
+T {120 um2, ic under 2 at 3.2 uA; four times the area slows the mirror and moves the output by 10 mV on a speed change} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 830 0 0 {name=M10 l=5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 830 0 0 {name=l37 lab=mirror_bottom}
 C {lab_pin.sym} 720 800 0 1 {name=l38 lab=bottom_right}

@@ -8,9 +8,10 @@ from schematic_writer import n, p, write_sch, write_sym
 SN = dict(w='20u', l='4u')        # nmos sense device
 SP = dict(w='20u', l='4u')        # pmos sense device
 U = dict(w='10u', l='8u')         # selector mirror, unit
-K = dict(w='16.1u', l='8u')       # comparator source, threshold ratio
-KN = dict(w='14.9u', l='8u')
+K = dict(w='14u', l='8u')         # comparator source, 7 units of 2 um to the loads' 5
+KN = dict(w='14u', l='8u')        # 7 units of 2 um to the loads' 5
 HOLD = dict(w='0.5u', l='16u')    # hold-off, 1/32 of Is
+BLEED = dict(w='0.75u', l='4u')   # a quarter of the tail, so a starved branch recovers in microseconds
 PULL = dict(w='4u', l='0.5u')       # flag pull-up
 PULLN = dict(w='2u', l='0.5u')      # flag pull-down
 
@@ -36,9 +37,9 @@ rows = [
      n('M14', 'ncopy2', 'ncopy2', 'vss', U, 'branch 2 copy diode'),
      n('M15', 'ncmp1', 'ncopy2', 'vss', U, 'branch 2 to comparator 1'),
      n('M16', 'ncmp2', 'ncopy1', 'vss', U, 'branch 1 to comparator 2'),
-     None,
+     n('M41', 'nload1', 'nsense', 'vss', BLEED, 'bleed, keeps a starved branch on'),
      n('M19', 'flagn', 'nsense', 'vss', dict(w='2u', l='4u'), 'flag off, 1 x Is only while on'),
-     None],
+     n('M42', 'nload2', 'nsense', 'vss', BLEED, 'bleed, keeps a starved branch on')],
     # pmos pair, loads and copies
     [p('M21', 'pload1', 'sensep', 'ptail', SP, '80 um2 for sense offset'),
      p('M22', 'pload2', 'sensen', 'ptail', SP, '80 um2 for sense offset'),
@@ -47,9 +48,9 @@ rows = [
      p('M34', 'pcopy2', 'pcopy2', 'vdd', U, 'branch 2 copy diode'),
      p('M35', 'pcmp1', 'pcopy2', 'vdd', U, 'branch 2 to comparator 1'),
      p('M36', 'pcmp2', 'pcopy1', 'vdd', U, 'branch 1 to comparator 2'),
-     None,
+     p('M43', 'pload1', 'psense', 'vdd', BLEED, 'bleed, keeps a starved branch on'),
      p('M37', 'flagp', 'psense', 'vdd', dict(w='4u', l='4u'), 'flag off, 1 x Is only while on'),
-     None],
+     p('M44', 'pload2', 'psense', 'vdd', BLEED, 'bleed, keeps a starved branch on')],
     [n('M25', 'pload1', 'pload1', 'vss', U, 'branch 1 load, 80 um2 min'),
      n('M26', 'pcmp1', 'pload1', 'vss', KN, 'ratio sets dead zone'),
      n('M27', 'pcopy1', 'pload1', 'vss', U, 'branch 1 copy'),

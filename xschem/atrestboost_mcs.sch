@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nload1}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {branch 1 load, 80 um2 min} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M6 l=8u w=16.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M6 l=8u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 30 0 1 {name=l5 lab=ncmp1}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=nload1}
 C {lab_pin.sym} 380 -30 0 1 {name=l7 lab=vdd}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=nload2}
 C {lab_pin.sym} 1100 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdd}
 T {branch 2 load, 80 um2 min} 1020 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=M9 l=8u w=16.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=M9 l=8u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l17 lab=ncmp2}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=nload2}
 C {lab_pin.sym} 1460 -30 0 1 {name=l19 lab=vdd}
@@ -115,119 +115,143 @@ C {lab_pin.sym} 2140 220 0 0 {name=l66 lab=ncopy1}
 C {lab_pin.sym} 2180 250 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 2180 220 0 1 {name=l68 lab=vss}
 T {branch 1 to comparator 2} 2100 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 220 0 0 {name=M41 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 190 0 1 {name=l69 lab=nload1}
+C {lab_pin.sym} 2500 220 0 0 {name=l70 lab=nsense}
+C {lab_pin.sym} 2540 250 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2540 220 0 1 {name=l72 lab=vss}
+T {bleed, keeps a starved branch on} 2460 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 220 0 0 {name=M19 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 190 0 1 {name=l69 lab=flagn}
-C {lab_pin.sym} 2860 220 0 0 {name=l70 lab=nsense}
-C {lab_pin.sym} 2900 250 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2900 220 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 2900 190 0 1 {name=l73 lab=flagn}
+C {lab_pin.sym} 2860 220 0 0 {name=l74 lab=nsense}
+C {lab_pin.sym} 2900 250 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 2900 220 0 1 {name=l76 lab=vss}
 T {flag off, 1 x Is only while on} 2820 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 220 0 0 {name=M42 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3260 190 0 1 {name=l77 lab=nload2}
+C {lab_pin.sym} 3220 220 0 0 {name=l78 lab=nsense}
+C {lab_pin.sym} 3260 250 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 3260 220 0 1 {name=l80 lab=vss}
+T {bleed, keeps a starved branch on} 3180 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M21 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l73 lab=pload1}
-C {lab_pin.sym} -20 440 0 0 {name=l74 lab=sensep}
-C {lab_pin.sym} 20 410 0 1 {name=l75 lab=ptail}
-C {lab_pin.sym} 20 440 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 20 470 0 1 {name=l81 lab=pload1}
+C {lab_pin.sym} -20 440 0 0 {name=l82 lab=sensep}
+C {lab_pin.sym} 20 410 0 1 {name=l83 lab=ptail}
+C {lab_pin.sym} 20 440 0 1 {name=l84 lab=vdd}
 T {80 um2 for sense offset} -60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 440 0 0 {name=M22 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 470 0 1 {name=l77 lab=pload2}
-C {lab_pin.sym} 340 440 0 0 {name=l78 lab=sensen}
-C {lab_pin.sym} 380 410 0 1 {name=l79 lab=ptail}
-C {lab_pin.sym} 380 440 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 380 470 0 1 {name=l85 lab=pload2}
+C {lab_pin.sym} 340 440 0 0 {name=l86 lab=sensen}
+C {lab_pin.sym} 380 410 0 1 {name=l87 lab=ptail}
+C {lab_pin.sym} 380 440 0 1 {name=l88 lab=vdd}
 T {80 um2 for sense offset} 300 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=M23 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 470 0 1 {name=l81 lab=ptail}
-C {lab_pin.sym} 700 440 0 0 {name=l82 lab=psense}
-C {lab_pin.sym} 740 410 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 740 440 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 740 470 0 1 {name=l89 lab=ptail}
+C {lab_pin.sym} 700 440 0 0 {name=l90 lab=psense}
+C {lab_pin.sym} 740 410 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 740 440 0 1 {name=l92 lab=vdd}
 T {tail, 1.5 x Is for speed} 660 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 440 0 0 {name=M33 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 470 0 1 {name=l85 lab=pcopy1}
-C {lab_pin.sym} 1060 440 0 0 {name=l86 lab=pcopy1}
-C {lab_pin.sym} 1100 410 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 1100 440 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 1100 470 0 1 {name=l93 lab=pcopy1}
+C {lab_pin.sym} 1060 440 0 0 {name=l94 lab=pcopy1}
+C {lab_pin.sym} 1100 410 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 1100 440 0 1 {name=l96 lab=vdd}
 T {branch 1 copy diode} 1020 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 440 0 0 {name=M34 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 470 0 1 {name=l89 lab=pcopy2}
-C {lab_pin.sym} 1420 440 0 0 {name=l90 lab=pcopy2}
-C {lab_pin.sym} 1460 410 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 1460 440 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 1460 470 0 1 {name=l97 lab=pcopy2}
+C {lab_pin.sym} 1420 440 0 0 {name=l98 lab=pcopy2}
+C {lab_pin.sym} 1460 410 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1460 440 0 1 {name=l100 lab=vdd}
 T {branch 2 copy diode} 1380 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 440 0 0 {name=M35 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l93 lab=pcmp1}
-C {lab_pin.sym} 1780 440 0 0 {name=l94 lab=pcopy2}
-C {lab_pin.sym} 1820 410 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1820 440 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 1820 470 0 1 {name=l101 lab=pcmp1}
+C {lab_pin.sym} 1780 440 0 0 {name=l102 lab=pcopy2}
+C {lab_pin.sym} 1820 410 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1820 440 0 1 {name=l104 lab=vdd}
 T {branch 2 to comparator 1} 1740 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 440 0 0 {name=M36 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 470 0 1 {name=l97 lab=pcmp2}
-C {lab_pin.sym} 2140 440 0 0 {name=l98 lab=pcopy1}
-C {lab_pin.sym} 2180 410 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 2180 440 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 2180 470 0 1 {name=l105 lab=pcmp2}
+C {lab_pin.sym} 2140 440 0 0 {name=l106 lab=pcopy1}
+C {lab_pin.sym} 2180 410 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 2180 440 0 1 {name=l108 lab=vdd}
 T {branch 1 to comparator 2} 2100 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 440 0 0 {name=M43 l=4u w=0.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 470 0 1 {name=l109 lab=pload1}
+C {lab_pin.sym} 2500 440 0 0 {name=l110 lab=psense}
+C {lab_pin.sym} 2540 410 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 2540 440 0 1 {name=l112 lab=vdd}
+T {bleed, keeps a starved branch on} 2460 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 440 0 0 {name=M37 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2900 470 0 1 {name=l101 lab=flagp}
-C {lab_pin.sym} 2860 440 0 0 {name=l102 lab=psense}
-C {lab_pin.sym} 2900 410 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 2900 440 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 2900 470 0 1 {name=l113 lab=flagp}
+C {lab_pin.sym} 2860 440 0 0 {name=l114 lab=psense}
+C {lab_pin.sym} 2900 410 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 2900 440 0 1 {name=l116 lab=vdd}
 T {flag off, 1 x Is only while on} 2820 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 440 0 0 {name=M44 l=4u w=0.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3260 470 0 1 {name=l117 lab=pload2}
+C {lab_pin.sym} 3220 440 0 0 {name=l118 lab=psense}
+C {lab_pin.sym} 3260 410 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 3260 440 0 1 {name=l120 lab=vdd}
+T {bleed, keeps a starved branch on} 3180 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M25 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l105 lab=pload1}
-C {lab_pin.sym} -20 660 0 0 {name=l106 lab=pload1}
-C {lab_pin.sym} 20 690 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 20 660 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=l121 lab=pload1}
+C {lab_pin.sym} -20 660 0 0 {name=l122 lab=pload1}
+C {lab_pin.sym} 20 690 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=l124 lab=vss}
 T {branch 1 load, 80 um2 min} -60 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 660 0 0 {name=M26 l=8u w=14.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 630 0 1 {name=l109 lab=pcmp1}
-C {lab_pin.sym} 340 660 0 0 {name=l110 lab=pload1}
-C {lab_pin.sym} 380 690 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 380 660 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 660 0 0 {name=M26 l=8u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 630 0 1 {name=l125 lab=pcmp1}
+C {lab_pin.sym} 340 660 0 0 {name=l126 lab=pload1}
+C {lab_pin.sym} 380 690 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 380 660 0 1 {name=l128 lab=vss}
 T {ratio sets dead zone} 300 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=M27 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l113 lab=pcopy1}
-C {lab_pin.sym} 700 660 0 0 {name=l114 lab=pload1}
-C {lab_pin.sym} 740 690 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 740 660 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 740 630 0 1 {name=l129 lab=pcopy1}
+C {lab_pin.sym} 700 660 0 0 {name=l130 lab=pload1}
+C {lab_pin.sym} 740 690 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 740 660 0 1 {name=l132 lab=vss}
 T {branch 1 copy} 660 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=M28 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 630 0 1 {name=l117 lab=pload2}
-C {lab_pin.sym} 1060 660 0 0 {name=l118 lab=pload2}
-C {lab_pin.sym} 1100 690 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1100 660 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 1100 630 0 1 {name=l133 lab=pload2}
+C {lab_pin.sym} 1060 660 0 0 {name=l134 lab=pload2}
+C {lab_pin.sym} 1100 690 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 1100 660 0 1 {name=l136 lab=vss}
 T {branch 2 load, 80 um2 min} 1020 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 660 0 0 {name=M29 l=8u w=14.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 630 0 1 {name=l121 lab=pcmp2}
-C {lab_pin.sym} 1420 660 0 0 {name=l122 lab=pload2}
-C {lab_pin.sym} 1460 690 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 1460 660 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 660 0 0 {name=M29 l=8u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 630 0 1 {name=l137 lab=pcmp2}
+C {lab_pin.sym} 1420 660 0 0 {name=l138 lab=pload2}
+C {lab_pin.sym} 1460 690 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1460 660 0 1 {name=l140 lab=vss}
 T {ratio sets dead zone} 1380 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 660 0 0 {name=M30 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l125 lab=pcopy2}
-C {lab_pin.sym} 1780 660 0 0 {name=l126 lab=pload2}
-C {lab_pin.sym} 1820 690 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 1820 660 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 1820 630 0 1 {name=l141 lab=pcopy2}
+C {lab_pin.sym} 1780 660 0 0 {name=l142 lab=pload2}
+C {lab_pin.sym} 1820 690 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1820 660 0 1 {name=l144 lab=vss}
 T {branch 2 copy} 1740 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 660 0 0 {name=M31 l=16u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 630 0 1 {name=l129 lab=pcmp1}
-C {lab_pin.sym} 2140 660 0 0 {name=l130 lab=nsense}
-C {lab_pin.sym} 2180 690 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2180 660 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 2180 630 0 1 {name=l145 lab=pcmp1}
+C {lab_pin.sym} 2140 660 0 0 {name=l146 lab=nsense}
+C {lab_pin.sym} 2180 690 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2180 660 0 1 {name=l148 lab=vss}
 T {hold-off 1/32 Is, long l} 2100 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 660 0 0 {name=M32 l=16u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 630 0 1 {name=l133 lab=pcmp2}
-C {lab_pin.sym} 2500 660 0 0 {name=l134 lab=nsense}
-C {lab_pin.sym} 2540 690 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 2540 660 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 2540 630 0 1 {name=l149 lab=pcmp2}
+C {lab_pin.sym} 2500 660 0 0 {name=l150 lab=nsense}
+C {lab_pin.sym} 2540 690 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 2540 660 0 1 {name=l152 lab=vss}
 T {hold-off 1/32 Is, long l} 2460 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 660 0 0 {name=M39 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 630 0 1 {name=l137 lab=flagp}
-C {lab_pin.sym} 2860 660 0 0 {name=l138 lab=pcmp1}
-C {lab_pin.sym} 2900 690 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 2900 660 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 2900 630 0 1 {name=l153 lab=flagp}
+C {lab_pin.sym} 2860 660 0 0 {name=l154 lab=pcmp1}
+C {lab_pin.sym} 2900 690 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 2900 660 0 1 {name=l156 lab=vss}
 T {flag on, trips near vt} 2820 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3240 660 0 0 {name=M40 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3260 630 0 1 {name=l141 lab=flagp}
-C {lab_pin.sym} 3220 660 0 0 {name=l142 lab=pcmp2}
-C {lab_pin.sym} 3260 690 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 3260 660 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 3260 630 0 1 {name=l157 lab=flagp}
+C {lab_pin.sym} 3220 660 0 0 {name=l158 lab=pcmp2}
+C {lab_pin.sym} 3260 690 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 3260 660 0 1 {name=l160 lab=vss}
 T {flag on, trips near vt} 3180 710 0 0 0.2 0.2 {}
 T {nmos pair selector: flagn high when the smaller branch is under 0.38 of the sum} 0 -120 0 0 0.3 0.3 {}
 T {pmos pair selector: flagp low when the smaller branch is under 0.38 of the sum} 0 320 0 0 0.3 0.3 {}

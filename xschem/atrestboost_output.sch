@@ -11,6 +11,7 @@ C {ipin.sym} 40 100 0 0 {name=p4 lab=gn}
 C {opin.sym} 120 40 0 0 {name=p5 lab=out}
 C {ipin.sym} 40 120 0 0 {name=p6 lab=nab}
 C {ipin.sym} 40 140 0 0 {name=p7 lab=pab}
+C {ipin.sym} 40 160 0 0 {name=p8 lab=unbiased}
 T {output pair} 200 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=Moutp l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 100 0 0 {name=l1 lab=gp}
@@ -48,18 +49,36 @@ C {sg13g2_pr/rhigh.sym} 300 680 0 0 {name=Rzp w=1e-6 l=7e-6 model=rhigh body=vss
 C {lab_pin.sym} 300 650 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 300 710 0 0 {name=l18 lab=miller_p}
 T {10 kohm, near 1/gm of the idle output pair} 340 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=Ccp model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l19 lab=miller_p}
-C {lab_pin.sym} 300 830 0 0 {name=l20 lab=gp}
-T {4.2 pF, pole ratio 3 at 200 pF idle and 2.5 boosted at tt} 340 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=Ccp1 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=lcp0a lab=gp}
+C {lab_pin.sym} 300 830 0 0 {name=lcp0b lab=miller_p}
+C {sg13g2_pr/cap_cmim.sym} 300 920 0 0 {name=Ccp2 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 890 0 0 {name=lcp1a lab=gp}
+C {lab_pin.sym} 300 950 0 0 {name=lcp1b lab=miller_p}
+C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=Ccp3 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1010 0 0 {name=lcp2a lab=gp}
+C {lab_pin.sym} 300 1070 0 0 {name=lcp2b lab=miller_p}
+C {sg13g2_pr/cap_cmim.sym} 300 1160 0 0 {name=Ccp4 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1130 0 0 {name=lcp3a lab=gp}
+C {lab_pin.sym} 300 1190 0 0 {name=lcp3b lab=miller_p}
+T {four 26.5 um units, 4.2 pF in all, top plate on gp; pole ratio 3 at 200 pF idle and 2.5 boosted at tt} 340 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 680 0 0 {name=Rzn w=1e-6 l=7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 650 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 700 710 0 0 {name=l22 lab=miller_n}
 T {matches Rzp} 740 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=Ccn model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 770 0 0 {name=l23 lab=miller_n}
-C {lab_pin.sym} 700 830 0 0 {name=l24 lab=gn}
-T {matches Ccp} 740 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=Ccn1 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 770 0 0 {name=lcn0a lab=gn}
+C {lab_pin.sym} 700 830 0 0 {name=lcn0b lab=miller_n}
+C {sg13g2_pr/cap_cmim.sym} 700 920 0 0 {name=Ccn2 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 890 0 0 {name=lcn1a lab=gn}
+C {lab_pin.sym} 700 950 0 0 {name=lcn1b lab=miller_n}
+C {sg13g2_pr/cap_cmim.sym} 700 1040 0 0 {name=Ccn3 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 1010 0 0 {name=lcn2a lab=gn}
+C {lab_pin.sym} 700 1070 0 0 {name=lcn2b lab=miller_n}
+C {sg13g2_pr/cap_cmim.sym} 700 1160 0 0 {name=Ccn4 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 1130 0 0 {name=lcn3a lab=gn}
+C {lab_pin.sym} 700 1190 0 0 {name=lcn3b lab=miller_n}
+T {matches Ccp1 to Ccp4} 740 790 0 0 0.2 0.2 {}
 T {class-ab gate references} 1100 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=Mrefn0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l25 lab=pab}
@@ -79,12 +98,12 @@ C {lab_pin.sym} 1220 220 0 1 {name=l30 lab=ab_gate_n}
 C {lab_pin.sym} 1220 250 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 280 0 1 {name=l32 lab=ab_stack_n}
 T {replica of Mabn} 1260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=Mrefn1 l=0.5u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=Mrefn1 l=1.5u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 0 {name=l33 lab=ab_stack_n}
 C {lab_pin.sym} 1220 370 0 1 {name=l34 lab=ab_stack_n}
 C {lab_pin.sym} 1220 400 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1220 430 0 1 {name=l36 lab=vss}
-T {Moutn / 12 sets the output current} 1260 390 0 0 0.2 0.2 {}
+T {8 um2 so the output current spreads little; w trimmed for the idle current of Moutn} 1260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=Mrefp0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 100 0 0 {name=l37 lab=nab}
 C {lab_pin.sym} 1620 70 0 1 {name=l38 lab=ab_gate_p}
@@ -97,9 +116,46 @@ C {lab_pin.sym} 1620 220 0 1 {name=l42 lab=ab_stack_p}
 C {lab_pin.sym} 1620 250 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1620 280 0 1 {name=l44 lab=ab_gate_p}
 T {replica of Mabp} 1660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mrefp1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mrefp1 l=0.7u w=11.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l45 lab=ab_stack_p}
 C {lab_pin.sym} 1620 370 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1620 400 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1620 430 0 1 {name=l48 lab=ab_stack_p}
-T {Moutp / 12.5 sets the output current} 1660 390 0 0 0.2 0.2 {}
+T {8 um2 so the output current spreads little; w trimmed for the idle current of Moutp} 1660 390 0 0 0.2 0.2 {}
+T {gate clamps without ibias} 2000 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=Mbiasedp l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 130 0 1 {name=l57 lab=biased}
+C {lab_pin.sym} 2080 100 0 0 {name=l58 lab=unbiased}
+C {lab_pin.sym} 2120 70 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2120 100 0 1 {name=l60 lab=vdd}
+T {inverter, static} 2160 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 220 0 0 {name=Mbiasedn l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 190 0 1 {name=l61 lab=biased}
+C {lab_pin.sym} 2080 220 0 0 {name=l62 lab=unbiased}
+C {lab_pin.sym} 2120 250 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 2120 220 0 1 {name=l64 lab=vss}
+T {matches Mbiasedp} 2160 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 370 0 0 {name=Mclampp l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 400 0 1 {name=l65 lab=gp}
+C {lab_pin.sym} 2080 370 0 0 {name=l66 lab=biased}
+C {lab_pin.sym} 2120 340 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 2120 370 0 1 {name=l68 lab=vdd}
+T {gp to vdd while ibias is absent} 2160 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 490 0 0 {name=Mclampn l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 460 0 1 {name=l69 lab=gn}
+C {lab_pin.sym} 2080 490 0 0 {name=l70 lab=unbiased}
+C {lab_pin.sym} 2120 520 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2120 490 0 1 {name=l72 lab=vss}
+T {gn to vss while ibias is absent} 2160 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 610 0 0 {name=Mclampabp l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 640 0 1 {name=l73 lab=ab_gate_p}
+C {lab_pin.sym} 2080 610 0 0 {name=l74 lab=biased}
+C {lab_pin.sym} 2120 580 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 2120 610 0 1 {name=l76 lab=vdd}
+T {Mabp off, or the gate clamps fight through it} 2160 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 730 0 0 {name=Mclampabn l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 700 0 1 {name=l77 lab=ab_gate_n}
+C {lab_pin.sym} 2080 730 0 0 {name=l78 lab=unbiased}
+C {lab_pin.sym} 2120 760 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 2120 730 0 1 {name=l80 lab=vss}
+T {Mabn off likewise} 2160 720 0 0 0.2 0.2 {}
