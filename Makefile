@@ -1,8 +1,10 @@
+export PDK_ROOT ?= /opt/pdk
+
 CELLS := atrestboost_bias atrestboost_gm atrestboost_output atrestboost_mcs atrestboost_fcs
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists wakeup test
+.PHONY: all netlists wakeup test crossings deadzone handover mismatch
 
 all: wakeup
 
@@ -15,9 +17,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@rm -f $@
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "no netlist for $*, see build/xschem/$*.log"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$*: a symbol is missing, see $@"; rm -f $@; exit 1; }
+	@drawn=$$(grep -c '^C {sg13g2_pr/' $<); written=$$(grep -c '^X' $@); \
+	[ "$$drawn" -eq "$$written" ] || { echo "$*: $$drawn devices drawn, $$written written"; rm -f $@; exit 1; }
 
 wakeup: netlists
 	signoff sim signoff/atrestboost.toml wakeup --corner tt
 
 test: netlists
 	@tclsh tests/run.tcl $(CONFIGS)
+
+# sweeps outside sign-off; doc/corners.rst records their results
+crossings: netlists
+	tclsh sweeps/run.tcl build/sweeps/crossings sweeps/crossings.jobs
+
+deadzone: netlists
+	tclsh sweeps/run.tcl build/sweeps/deadzone sweeps/deadzone.jobs
+
+handover: netlists
+	signoff sim sweeps/sweeps.toml handover --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/sweeps/handover
+
+mismatch: netlists
+	signoff sim signoff/atrestboost.toml offset --samples 300 --out build/sweeps/mismatch
