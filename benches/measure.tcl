@@ -260,6 +260,80 @@ proc measure::settle_time {times values edge end band tail} {
     return 0.0
 }
 
+# an output that rests away from where it should has not settled, however quickly it got there
+proc measure::check_rest {times values end tail expected limit} {
+    set final [mean $times $values [expr {$end - $tail}] $end]
+    if {abs($final - $expected) > $limit} {
+        error [format "output rests at %.4f V by %.6g s, not within %.4g V of %.4f V" $final $end $limit $expected]
+    }
+    return $final
+}
+
+# largest distance from the value at the edge, over the edge to end
+proc measure::excursion {times values edge end} {
+    check_scale $times $values
+    if {$edge < [lindex $times 0] || $end > [lindex $times end] || $end <= $edge} {
+        error "window $edge to $end does not fit the data"
+    }
+    set start [value_at $times $values $edge]
+    set largest 0.0
+    set first [lsearch -sorted -real -bisect $times $edge]
+    set last [lsearch -sorted -real -bisect $times $end]
+    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
+        set largest [expr {max($largest, abs([lindex $values $i] - $start))}]
+    }
+    return $largest
+}
+
+# time after the edge from which values stay at or below limit until end; end if they never do
+proc measure::last_above {times values edge end limit} {
+    check_scale $times $values
+    if {$edge < [lindex $times 0] || $end > [lindex $times end] || $end <= $edge} {
+        error "window $edge to $end does not fit the data"
+    }
+    set first [lsearch -sorted -real -bisect $times $edge]
+    set last [lsearch -sorted -real -bisect $times $end]
+    if {[lindex $values $last] > $limit} {
+        return [expr {double($end - $edge)}]
+    }
+    for {set i $last} {$i > $first} {incr i -1} {
+        if {[lindex $values $i-1] > $limit} {
+            set t0 [lindex $times $i-1]
+            set t1 [lindex $times $i]
+            set v0 [lindex $values $i-1]
+            set v1 [lindex $values $i]
+            return [expr {$t0 + ($t1 - $t0) * double($v0 - $limit) / ($v0 - $v1) - $edge}]
+        }
+    }
+    return 0.0
+}
+
+# a point where the loop does not regulate, or the boost sits in the wrong state, gives
+# figures that mean nothing, so the bench fails on it
+proc measure::check_operating_point {pairs boosted} {
+    foreach name {out inp flagp flagn vdd supply_ua speed} {
+        if {![dict exists $pairs $name]} {
+            error "the operating point has no $name"
+        }
+    }
+    dict with pairs {}
+    if {abs($out - $inp) > 5e-3} {
+        error [format "the operating point does not regulate: out %.4f V for inp %.4f V" $out $inp]
+    }
+    set flag_on [expr {$flagp < $vdd / 2 || $flagn > $vdd / 2}]
+    if {$boosted && !$flag_on} {
+        error "no boost flag is on at an operating point that holds the boost"
+    }
+    if {!$boosted && $flag_on} {
+        error [format "a boost flag is on at the idle operating point (flagp %.3f V, flagn %.3f V)" $flagp $flagn]
+    }
+    set most [expr {$boosted ? 1000.0 : ($speed > 0.5 ? 100.0 : 10.0)}]
+    if {$supply_ua <= 0 || $supply_ua > $most} {
+        error [format "supply current %.4g uA at the operating point lies outside 0 to %g uA" $supply_ua $most]
+    }
+    return $supply_ua
+}
+
 # open-loop gain taken at the lowest frequency, which must lie on the flat part
 proc measure::dc_gain {frequencies gain_db {flatness 0.1}} {
     check_scale $frequencies $gain_db

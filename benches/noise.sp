@@ -4,7 +4,7 @@ output noise of the follower, 10 Hz to 1 MHz
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
@@ -24,10 +24,25 @@ rsource drive inp 1k
 xdut vdd 0 inp out out ibias speed atrestboost
 cload out 0 100p
 
+* the regulated point, so the operating point never depends on how source stepping ends
+.nodeset v(out)={vdd/2} v(xdut.xcore.gp)={vdd-0.65} v(xdut.xcore.gn)=0.7 v(xdut.xcore.nb)=0.64 v(xdut.xcore.pb)={vdd-0.73}
++ v(xdut.xcore.ncas)=0.72 v(xdut.xcore.pcas)={vdd-0.87} v(xdut.xcore.nsense)=0.6 v(xdut.xcore.psense)={vdd-0.7} v(xdut.xcore.nab)=0.65
++ v(xdut.xcore.pab)={vdd-0.75} v(xdut.xcore.unbiased)=0 v(xdut.xcore.flagp)={vdd} v(xdut.xcore.flagn)=0 v(xdut.xcore.boost)=0.3
+.csparam speed={speed}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let op_out = v(out)
+let op_inp = v(inp)
+let op_flagp = v(xdut.xcore.flagp)
+let op_flagn = v(xdut.xcore.flagn)
+let op_vdd = v(vdd)
+let op_supply = -i(vsupply)*1e6
+let op_speed = speed
+echo "out $&op_out inp $&op_inp flagp $&op_flagp flagn $&op_flagn vdd $&op_vdd supply_ua $&op_supply speed $&op_speed" > op.dat
 noise v(out) vdrive dec 50 10 1meg
 setplot noise1
 wrdata noise.dat onoise_spectrum

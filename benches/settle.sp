@@ -1,15 +1,20 @@
 settle of the follower on a 1.0 V step up and down
 .param vdd=3.3 speed=0
+* resistive load to mid-supply beside the 100 pF, open unless a row sets it
+.param rload=1e15
 .param powerup=10u
-.param rest={speed > 0.5 ? 60u : 100u}
-.param window={speed > 0.5 ? 40u : 100u}
+* the start-up boost has decayed before the first step, and the first step's before the second
+.param rest={speed > 0.5 ? 100u : 400u}
+* a resistive load moves the output while the boost decays, so its window also holds that drift
+* and the return to the final value
+.param window={rload < 1e12 ? (speed > 0.5 ? 100u : 400u) : (speed > 0.5 ? 60u : 300u)}
 .param rise={rest} fall={rest + window} stop={rest + 2*window}
 .param maxstep={window/2000}
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
 
 * supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
 * the whole macro at full supply and its transient fallback can leave a flag half on
@@ -26,6 +31,8 @@ rsource drive inp 1k
 
 xdut vdd 0 inp out out ibias speed atrestboost
 cload out 0 100p
+rload out mid {rload}
+vmid mid 0 {vdd/2}
 
 .tran 10n {stop} 0 {maxstep}
 

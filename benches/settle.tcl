@@ -16,6 +16,8 @@ if {[measure::value_at $times $drive $fall] <= [measure::value_at $times $drive 
 
 set end [lindex $times end]
 set tail [expr {($end - $fall) / 50}]
+measure::check_rest $times $out $fall $tail [measure::value_at $times $drive $fall] 10e-3
+measure::check_rest $times $out $end $tail [measure::value_at $times $drive $end] 10e-3
 set rise_time [measure::settle_time $times $out $rise $fall 2e-3 $tail]
 set fall_time [measure::settle_time $times $out $fall $end 2e-3 $tail]
 measure::figure rise_us [expr {$rise_time * 1e6}]

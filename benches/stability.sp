@@ -4,7 +4,7 @@ unity-gain loop phase margin, boost idle
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
@@ -19,21 +19,43 @@ rspeed speed_drive speed 1k
 vdrive drive 0 {vdd/2}
 rsource drive inp 1k
 
-* loop broken at the gate of inn and closed at dc only, through a filter with its corner
-* near 1e-10 Hz; a huge inductor from out to inn gave garbage with the sparse solver
-rfeedback out filtered 1e9
-cfeedback filtered 0 1e3
-efeedback inn stimulus filtered 0 1
-vstimulus stimulus 0 dc 0 ac 1
+* loop closed by the injection source itself, so every operating-point method sees the
+* follower; the input gate's impedance is far above the output's
+vstimulus inn out dc 0 ac 1
 
 xdut vdd 0 inp inn out ibias speed atrestboost
 cload out 0 {cload}
+
+* the regulated point, so the operating point never depends on how source stepping ends
+.nodeset v(out)={vdd/2} v(xdut.xcore.gp)={vdd-0.65} v(xdut.xcore.gn)=0.7 v(xdut.xcore.nb)=0.64 v(xdut.xcore.pb)={vdd-0.73}
++ v(xdut.xcore.ncas)=0.72 v(xdut.xcore.pcas)={vdd-0.87} v(xdut.xcore.nsense)=0.6 v(xdut.xcore.psense)={vdd-0.7} v(xdut.xcore.nab)=0.65
++ v(xdut.xcore.pab)={vdd-0.75} v(xdut.xcore.unbiased)=0 v(xdut.xcore.flagp)={vdd} v(xdut.xcore.flagn)=0 v(xdut.xcore.boost)=0.3
+.csparam speed={speed}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inn) v(out)
+save v(inn) v(out) v(inp) v(xdut.xcore.flagp) v(xdut.xcore.flagn) v(vdd) i(vsupply) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xgm.bottom_left) v(xdut.xcore.xgm.bottom_right) v(xdut.xcore.xgm.top_left) v(xdut.xcore.xgm.top_right) v(xdut.xcore.xgm.mirror_bottom) v(xdut.xcore.xgm.mirror_top)
+op
+let op_out = v(out)
+let op_inp = v(inp)
+let op_flagp = v(xdut.xcore.flagp)
+let op_flagn = v(xdut.xcore.flagn)
+let op_vdd = v(vdd)
+let op_supply = -i(vsupply)*1e6
+let op_speed = speed
+echo "out $&op_out inp $&op_inp flagp $&op_flagp flagn $&op_flagn vdd $&op_vdd supply_ua $&op_supply speed $&op_speed" > op.dat
+* fold margins: drain-source voltage of each summing-mirror device and cascode
+let fold_bottom_left = v(xdut.xcore.xgm.bottom_left)
+let fold_bottom_right = v(xdut.xcore.xgm.bottom_right)
+let fold_top_left = v(vdd) - v(xdut.xcore.xgm.top_left)
+let fold_top_right = v(vdd) - v(xdut.xcore.xgm.top_right)
+let cascode_bottom_left = v(xdut.xcore.xgm.mirror_bottom) - v(xdut.xcore.xgm.bottom_left)
+let cascode_bottom_right = v(xdut.xcore.gn) - v(xdut.xcore.xgm.bottom_right)
+let cascode_top_left = v(xdut.xcore.xgm.top_left) - v(xdut.xcore.xgm.mirror_top)
+let cascode_top_right = v(xdut.xcore.xgm.top_right) - v(xdut.xcore.gp)
+echo "fold_bottom_left $&fold_bottom_left fold_bottom_right $&fold_bottom_right fold_top_left $&fold_top_left fold_top_right $&fold_top_right cascode_bottom_left $&cascode_bottom_left cascode_bottom_right $&cascode_bottom_right cascode_top_left $&cascode_top_left cascode_top_right $&cascode_top_right" > fold.dat
 ac dec 40 1m 100meg
 let ratio = -v(out)/v(inn)
 let gain = db(ratio)

@@ -5,7 +5,7 @@ unity-gain loop phase margin with the boost held at its peak
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
@@ -26,24 +26,33 @@ rsensep sensep_drive sensep 1k
 vsensen sensen_drive 0 {vdd/2 - imbalance/2}
 rsensen sensen_drive sensen 1k
 
-* loop broken at the gate of inn and closed at dc only, through a filter with its corner
-* near 1e-10 Hz; a huge inductor from out to inn gave garbage with the sparse solver
-rfeedback out filtered 1e9
-cfeedback filtered 0 1e3
-efeedback inn stimulus filtered 0 1
-vstimulus stimulus 0 dc 0 ac 1
+* loop closed by the injection source itself, so every operating-point method sees the
+* follower; the input gate's impedance is far above the output's
+vstimulus inn out dc 0 ac 1
 
 xdut vdd 0 inp inn sensep sensen out ibias speed atrestboost_core
 cload out 0 {cload}
+
+* the regulated point, so the operating point never depends on how source stepping ends
+.nodeset v(out)={vdd/2} v(xdut.gp)={vdd-0.65} v(xdut.gn)=0.7 v(xdut.nb)=0.64 v(xdut.pb)={vdd-0.73}
++ v(xdut.ncas)=0.72 v(xdut.pcas)={vdd-0.87} v(xdut.nsense)=0.6 v(xdut.psense)={vdd-0.7} v(xdut.nab)=0.65
++ v(xdut.pab)={vdd-0.75} v(xdut.unbiased)=0
+.csparam speed={speed}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inn) v(out) i(vsupply) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgm.bottom_left) v(xdut.xgm.bottom_right) v(xdut.xgm.top_left) v(xdut.xgm.top_right) v(xdut.xgm.mirror_bottom) v(xdut.xgm.mirror_top)
+save v(inn) v(out) i(vsupply) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgm.bottom_left) v(xdut.xgm.bottom_right) v(xdut.xgm.top_left) v(xdut.xgm.top_right) v(xdut.xgm.mirror_bottom) v(xdut.xgm.mirror_top) v(inp) v(xdut.flagp) v(xdut.flagn)
 op
-let supply_ua = -i(vsupply)*1e6
-print supply_ua
+let op_out = v(out)
+let op_inp = v(inp)
+let op_flagp = v(xdut.flagp)
+let op_flagn = v(xdut.flagn)
+let op_vdd = v(vdd)
+let op_supply = -i(vsupply)*1e6
+let op_speed = speed
+echo "out $&op_out inp $&op_inp flagp $&op_flagp flagn $&op_flagn vdd $&op_vdd supply_ua $&op_supply speed $&op_speed" > op.dat
 
 * fold margins: drain-source voltage of each summing-mirror device and cascode
 let fold_bottom_left = v(xdut.xgm.bottom_left)

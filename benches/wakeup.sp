@@ -1,26 +1,29 @@
 settling over a duty-cycled sequence of steps and output kicks
 .param vdd=3.3 speed=0
 .param powerup=10u
-.param dwell={speed > 0.5 ? 20u : 80u}
-.param rest={speed > 0.5 ? 60u : 100u}
+.param dwell={speed > 0.5 ? 40u : 160u}
+.param rest={speed > 0.5 ? 100u : 400u}
 .param mid={vdd/2} low=0.3 high={vdd - 0.3}
 .param edge=10n
 
-* step k starts at rest + (k - 1)*dwell
+* steps 1 to 21 start one dwell apart; a big step to a rail is followed by two dwells, so the
+* boost has decayed before the small steps at the dead-zone edge
 .param t1={rest} t2={rest + dwell} t3={rest + 2*dwell} t4={rest + 3*dwell}
 .param t5={rest + 4*dwell} t6={rest + 5*dwell} t7={rest + 6*dwell} t8={rest + 7*dwell}
 .param t9={rest + 8*dwell} t10={rest + 9*dwell} t11={rest + 10*dwell} t12={rest + 11*dwell}
 .param t13={rest + 12*dwell} t14={rest + 13*dwell} t15={rest + 14*dwell} t16={rest + 15*dwell}
 .param t17={rest + 16*dwell} t18={rest + 17*dwell} t19={rest + 18*dwell} t20={rest + 19*dwell}
-.param t21={rest + 20*dwell} t22={rest + 21*dwell} t23={rest + 22*dwell} t24={rest + 23*dwell}
-.param t25={rest + 24*dwell} t26={rest + 25*dwell} t27={rest + 26*dwell} t28={rest + 27*dwell}
-.param t29={rest + 28*dwell} t30={rest + 29*dwell} stop={rest + 30*dwell}
+.param t21={rest + 20*dwell} t22={t21 + dwell} t23={t22 + 2*dwell} t24={t23 + dwell}
+.param t25={t24 + dwell} t26={t25 + dwell} t27={t26 + dwell} t28={t27 + dwell}
+.param t29={t28 + dwell} t30={t29 + 2*dwell} t31={t30 + dwell} t32={t31 + dwell}
+.param t33={t32 + dwell} t34={t33 + dwell} t35={t34 + dwell} t36={t35 + dwell}
+.param t37={t36 + 2*dwell} t38={t37 + dwell} stop={t38 + dwell}
 .param maxstep={dwell/1000}
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
 
 * supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
 * the whole macro at full supply and its transient fallback can leave a flag half on
@@ -32,7 +35,9 @@ vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})
 rspeed speed_drive speed 1k
 
 * steps 1 to 20 go up and back at mid-supply: 2, 5, 10, 15, 20, 30, 50, 100, 300 mV and 1 V
-* step 21 is the cold dead-zone edge at mid-supply, 23 to 27 the hot edge at each rail
+* steps 21 to 35 sit at the dead-zone edge, which the deadzone sweep finds between 16 mV (cold)
+* and 26 mV (ss_hot): 22 mV at mid-supply, 18, 22 and 26 mV up from the low rail, 16, 20 and
+* 24 mV down from the high rail
 vdrive drive 0 pwl(0 {mid}
 + {t1} {mid} {t1 + edge} {mid + 2m}
 + {t2} {mid + 2m} {t2 + edge} {mid}
@@ -54,20 +59,28 @@ vdrive drive 0 pwl(0 {mid}
 + {t18} {mid + 300m} {t18 + edge} {mid}
 + {t19} {mid} {t19 + edge} {mid + 1}
 + {t20} {mid + 1} {t20 + edge} {mid}
-+ {t21} {mid} {t21 + edge} {mid + 12m}
-+ {t22} {mid + 12m} {t22 + edge} {low}
++ {t21} {mid} {t21 + edge} {mid + 22m}
++ {t22} {mid + 22m} {t22 + edge} {low}
 + {t23} {low} {t23 + edge} {low + 18m}
 + {t24} {low + 18m} {t24 + edge} {low}
-+ {t25} {low} {t25 + edge} {high}
-+ {t26} {high} {t26 + edge} {high - 18m}
-+ {t27} {high - 18m} {t27 + edge} {high}
-+ {t28} {high} {t28 + edge} {mid})
++ {t25} {low} {t25 + edge} {low + 22m}
++ {t26} {low + 22m} {t26 + edge} {low}
++ {t27} {low} {t27 + edge} {low + 26m}
++ {t28} {low + 26m} {t28 + edge} {low}
++ {t29} {low} {t29 + edge} {high}
++ {t30} {high} {t30 + edge} {high - 16m}
++ {t31} {high - 16m} {t31 + edge} {high}
++ {t32} {high} {t32 + edge} {high - 20m}
++ {t33} {high - 20m} {t33 + edge} {high}
++ {t34} {high} {t34 + edge} {high - 24m}
++ {t35} {high - 24m} {t35 + edge} {high}
++ {t36} {high} {t36 + edge} {mid})
 rsource drive inp 1k
 
-* steps 29 and 30 put 10 pC into the output and take it out again
+* steps 37 and 38 put 10 pC into the output and take it out again
 vkick kick 0 pwl(0 0
-+ {t29} 0 {t29 + 1n} 1 {t29 + 10n} 1 {t29 + 11n} 0
-+ {t30} 0 {t30 + 1n} -1 {t30 + 10n} -1 {t30 + 11n} 0)
++ {t37} 0 {t37 + 1n} 1 {t37 + 10n} 1 {t37 + 11n} 0
++ {t38} 0 {t38 + 1n} -1 {t38 + 10n} -1 {t38 + 11n} 0)
 gkick 0 out kick 0 1m
 
 xdut vdd 0 inp out out ibias speed atrestboost

@@ -5,18 +5,25 @@ set times [dict get $table time]
 set drive [dict get $table v(drive)]
 set out [dict get $table v(out)]
 
-# the deck holds 28 input steps and 2 output kicks, each kick with a flat top
+# the deck holds 36 input steps and 2 output kicks, each kick with a flat top
 set drive_edges [measure::edges $times $drive 1e-6 1e-6]
 set kick_edges [measure::edges $times [dict get $table v(kick)] 1e-6 1e-6]
 set edges [lsort -real [concat $drive_edges $kick_edges]]
-if {[llength $edges] != 30} {
-    error "expected 30 steps, found [llength $edges]"
+if {[llength $edges] != 38} {
+    error "expected 38 steps, found [llength $edges]"
 }
 
 set ends [concat [lrange $edges 1 end] [lindex $times end]]
+# each window ends at its drive level, or after a kick at the level before it
 set times_us {}
 foreach start $edges end $ends {
     set tail [expr {($end - $start) / 50}]
+    if {$start in $kick_edges} {
+        set expected [measure::mean $times $out [expr {$start - $tail}] $start]
+    } else {
+        set expected [measure::value_at $times $drive $end]
+    }
+    measure::check_rest $times $out $end $tail $expected 10e-3
     lappend times_us [expr {[measure::settle_time $times $out $start $end 2e-3 $tail] * 1e6}]
 }
 

@@ -477,6 +477,120 @@ test read_pairs-1.5 {empty file fails} -body {
     measure::read_pairs [file join $cases empty.dat]
 } -returnCodes error -match glob -result {*does not hold name and value pairs}
 
+# excursion
+
+test excursion-1.1 {dip and return, largest distance from the edge value} {
+    set times [grid 0 10e-6 0.1e-6]
+    set values {}
+    foreach time $times {
+        set x [expr {($time - 2e-6) / 1e-6}]
+        lappend values [expr {$x < 0 ? 1.0 : 1.0 - 3e-3 * $x * exp(1 - $x)}]
+    }
+    near [measure::excursion $times $values 2e-6 [lindex $times end]] 3e-3 1e-6
+} 1
+
+test excursion-1.2 {a rise counts as much as a dip} {
+    set times [grid 0 10e-6 0.1e-6]
+    set values {}
+    foreach time $times {
+        set x [expr {($time - 2e-6) / 1e-6}]
+        lappend values [expr {$x < 0 ? 1.0 : 1.0 + 2e-3 * $x * exp(1 - $x)}]
+    }
+    near [measure::excursion $times $values 2e-6 [lindex $times end]] 2e-3 1e-6
+} 1
+
+test excursion-1.3 {a move before the edge does not count} {
+    set times [grid 0 10e-6 0.1e-6]
+    set values {}
+    foreach time $times {
+        lappend values [expr {$time < 1e-6 ? 1.5 : 1.0}]
+    }
+    measure::excursion $times $values 2e-6 [lindex $times end]
+} 0.0
+
+test excursion-1.4 {window outside the data fails} -body {
+    measure::excursion {0 1 2} {0 0 0} 1 3
+} -returnCodes error -match glob -result {window*}
+
+# last_above
+
+test last_above-1.1 {decay crosses twice the rest at a known time} {
+    set times [grid 0 100e-6 0.1e-6]
+    set values {}
+    foreach time $times {
+        lappend values [expr {$time < 10e-6 ? 4e-6 : 4e-6 + 40e-6 * exp(-($time - 10e-6) / 10e-6)}]
+    }
+    near [measure::last_above $times $values 10e-6 [lindex $times end] 8e-6] [expr {10e-6 * log(10)}] 0.05e-6
+} 1
+
+test last_above-1.2 {a current that never falls gives the whole window} {
+    measure::last_above {0 1 2 3} {5 5 5 5} 1 3 2
+} 2.0
+
+test last_above-1.3 {a current below the limit from the edge on gives zero} {
+    measure::last_above {0 1 2 3} {5 1 1 1} 1 3 2
+} 0.0
+
+test last_above-1.4 {window outside the data fails} -body {
+    measure::last_above {0 1 2} {0 0 0} 2 5 1
+} -returnCodes error -match glob -result {window*}
+
+# check_rest
+
+test check_rest-1.1 {output at its drive passes and gives its level} {
+    measure::check_rest {0 1 2 3 4} {1 1 1 1 1} 4 2 1.005 10e-3
+} 1.0
+
+test check_rest-1.2 {output held away from its drive fails} -body {
+    measure::check_rest {0 1 2 3 4} {0.2 0.2 0.2 0.2 0.2} 4 2 1.15 10e-3
+} -returnCodes error -match glob -result {output rests at 0.2000 V*}
+
+test check_rest-1.3 {output 12 mV above its drive fails} -body {
+    measure::check_rest {0 1 2 3 4} {1.162 1.162 1.162 1.162 1.162} 4 2 1.15 10e-3
+} -returnCodes error -match glob -result {output rests at 1.1620 V*}
+
+# check_operating_point
+
+proc regulated {args} {
+    dict merge {out 1.6502 inp 1.65 flagp 3.3 flagn 0.0 vdd 3.3 supply_ua 4.2 speed 0} $args
+}
+
+test operating_point-1.1 {regulated idle point passes and gives its supply current} {
+    measure::check_operating_point [regulated] 0
+} 4.2
+
+test operating_point-1.2 {the false point of an ac bench fails} -body {
+    measure::check_operating_point [regulated out 2.86 inp 1.80 flagn 3.3] 0
+} -returnCodes error -match glob -result {*does not regulate: out 2.8600 V for inp 1.8000 V}
+
+test operating_point-1.3 {flagp low at an idle point fails} -body {
+    measure::check_operating_point [regulated flagp 0.1] 0
+} -returnCodes error -match glob -result {a boost flag is on*}
+
+test operating_point-1.4 {flagn high at an idle point fails} -body {
+    measure::check_operating_point [regulated flagn 3.2] 0
+} -returnCodes error -match glob -result {a boost flag is on*}
+
+test operating_point-1.5 {no flag at a held boost fails} -body {
+    measure::check_operating_point [regulated supply_ua 58] 1
+} -returnCodes error -match glob -result {no boost flag is on*}
+
+test operating_point-1.6 {held boost with a flag passes} {
+    measure::check_operating_point [regulated flagn 3.3 supply_ua 58] 1
+} 58
+
+test operating_point-1.7 {low-power idle current far above its range fails} -body {
+    measure::check_operating_point [regulated supply_ua 45] 0
+} -returnCodes error -match glob -result {supply current 45 uA*}
+
+test operating_point-1.8 {the same current passes in the fast range} {
+    measure::check_operating_point [regulated supply_ua 45 speed 1] 0
+} 45
+
+test operating_point-1.9 {a missing value fails} -body {
+    measure::check_operating_point [dict remove [regulated] flagn] 0
+} -returnCodes error -result {the operating point has no flagn}
+
 cleanupTests
 
 file delete -force [temporaryDirectory]

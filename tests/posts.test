@@ -49,6 +49,27 @@ proc grid {end step} {
     return $times
 }
 
+# the last column, the output, held at one level
+proc stick_output {path level} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend kept " [join [lreplace $line end end [format %.10e $level]] { }]"
+    }
+    set channel [open $path w]
+    puts $channel [join $kept \n]
+    close $channel
+}
+
+# a regulated operating point, idle or with the boost held
+proc operating_point {directory boosted} {
+    set channel [open [file join $directory op.dat] w]
+    puts $channel "out 1.6501 inp 1.65 flagp 3.3 flagn [expr {$boosted ? 3.3 : 0.0}] vdd 3.3 supply_ua 4.1 speed 0"
+    close $channel
+}
+
 # settle: rise with 1 us, fall with 2 us
 
 proc settle_data {path} {
@@ -101,11 +122,22 @@ test settle-1.3 {garbled data file} -setup {
     removeDirectory run
 } -result 1
 
-# wakeup: 28 input steps of 10 mV and two kicks of 100 mV, one slow step
+test settle-1.4 {stuck output} -setup {
+    set directory [makeDirectory run]
+    settle_data [file join $directory settle.dat]
+    stick_output [file join $directory settle.dat] 0.2
+} -body {
+    lassign [post settle $directory] code output
+    list $code [string match "*output rests at 0.2000 V*" $output] [regexp -line {^\w+ = } $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1 0}
+
+# wakeup: 36 input steps of 10 mV and two kicks of 100 mV, one slow step
 
 proc wakeup_data {path slow} {
     set dwell 20e-6
-    set times [grid [expr {20e-6 + 30 * $dwell}] 20e-9]
+    set times [grid [expr {20e-6 + 38 * $dwell}] 20e-9]
     set drive {}
     set kick {}
     set out {}
@@ -117,14 +149,14 @@ proc wakeup_data {path slow} {
             lappend drive 1.65
             lappend kick 0
             lappend out 1.65
-        } elseif {$step <= 28} {
+        } elseif {$step <= 36} {
             set level [expr {$step % 2 ? 1.66 : 1.65}]
             set sign [expr {$step % 2 ? 1 : -1}]
             lappend drive $level
             lappend kick 0
             lappend out [expr {$level - $sign * 0.01 * exp(-$since / $tau)}]
         } else {
-            set sign [expr {$step == 29 ? 1 : -1}]
+            set sign [expr {$step == 37 ? 1 : -1}]
             lappend drive 1.65
             lappend kick [expr {$since < 30e-9 && $since > 0 ? $sign : 0}]
             lappend out [expr {1.65 + $sign * 0.1 * exp(-$since / $tau)}]
@@ -145,13 +177,47 @@ test wakeup-1.1 {slow step in the middle} -setup {
 
 test wakeup-1.2 {slow kick at the end} -setup {
     set directory [makeDirectory run]
-    wakeup_data [file join $directory wakeup.dat] 30
+    wakeup_data [file join $directory wakeup.dat] 38
 } -body {
     lassign [post wakeup $directory] code output
     list $code [near [figure $output settle_us] [expr {2 * log(50)}] 0.05] [figure $output worst_step]
 } -cleanup {
     removeDirectory run
-} -result {0 1 30}
+} -result {0 1 38}
+
+test wakeup-1.4 {stuck output} -setup {
+    set directory [makeDirectory run]
+    wakeup_data [file join $directory wakeup.dat] 7
+    stick_output [file join $directory wakeup.dat] 0.2
+} -body {
+    lassign [post wakeup $directory] code output
+    list $code [string match "*output rests at 0.2000 V*" $output] [regexp -line {^\w+ = } $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1 0}
+
+test wakeup-1.5 {output that drifts away after a kick} -setup {
+    set directory [makeDirectory run]
+    wakeup_data [file join $directory wakeup.dat] 7
+    set channel [open [file join $directory wakeup.dat] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        if {[lindex $line 0] > 760e-6} {
+            set line [lreplace $line end end [format %.10e [expr {[lindex $line end] + 0.05}]]]
+        }
+        lappend kept " [join $line { }]"
+    }
+    set channel [open [file join $directory wakeup.dat] w]
+    puts $channel [join $kept \n]
+    close $channel
+} -body {
+    lassign [post wakeup $directory] code output
+    list $code [string match "*output rests at*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
 
 test wakeup-1.3 {a step missing from the run} -setup {
     set directory [makeDirectory run]
@@ -165,7 +231,7 @@ test wakeup-1.3 {a step missing from the run} -setup {
     close $table
 } -body {
     lassign [post wakeup $directory] code output
-    list $code [string match "*expected 30 steps*" $output]
+    list $code [string match "*expected 38 steps*" $output]
 } -cleanup {
     removeDirectory run
 } -result {1 1}
@@ -335,6 +401,7 @@ test quiescent-1.1 {worst window over the ramp} -setup {
 
 test gain-1.1 {flat open-loop gain} -setup {
     set directory [makeDirectory run]
+    operating_point $directory 0
     write_table [file join $directory gain.dat] {frequency gain} {{1e-4 1.58e-4 2.5e-4} {101.2 101.2 101.19}}
 } -body {
     lassign [post gain $directory] code output
@@ -345,16 +412,19 @@ test gain-1.1 {flat open-loop gain} -setup {
 
 test stability-1.1 {one crossing} -setup {
     set directory [makeDirectory run]
+    operating_point $directory 0
     write_table [file join $directory stability.dat] {frequency gain phase} {{1e-3 1e4 1e5} {120 20 -20} {0 -100 -140}}
+    file copy [file join $root tests cases fold.dat] [file join $directory fold.dat]
 } -body {
     lassign [post stability $directory] code output
-    list $code [figure $output pm_deg]
+    list $code [figure $output pm_deg] [figure $output fold_margin_mv]
 } -cleanup {
     removeDirectory run
-} -result {0 60}
+} -result {0 60 204.6}
 
 test stability_boost-1.1 {return ratio of the wrong sign} -setup {
     set directory [makeDirectory run]
+    operating_point $directory 1
     write_table [file join $directory stability_boost.dat] {frequency gain phase} {{1e-3 1e4 1e5} {120 20 -20} {180 80 40}}
 } -body {
     lassign [post stability_boost $directory] code output
@@ -365,6 +435,7 @@ test stability_boost-1.1 {return ratio of the wrong sign} -setup {
 
 test noise-1.1 {flat density} -setup {
     set directory [makeDirectory run]
+    operating_point $directory 0
     write_table [file join $directory noise.dat] {frequency onoise_spectrum} {{10 1e3 1e6} {1e-7 1e-7 1e-7}}
 } -body {
     lassign [post noise $directory] code output
@@ -372,6 +443,217 @@ test noise-1.1 {flat density} -setup {
 } -cleanup {
     removeDirectory run
 } -result {0 1}
+
+# toggle: a dip of 1.5 mV on the change to fast, a rise of 0.8 mV on the way back
+
+proc toggle_data {path {first_up 1}} {
+    set times [grid 260e-6 0.05e-6]
+    set speed {}
+    set out {}
+    foreach time $times {
+        set fast [expr {$time >= 100e-6 && $time < 160e-6}]
+        lappend speed [expr {($fast == $first_up) ? 3.3 : 0.0}]
+        set x [expr {($time - 100e-6) / 1e-6}]
+        set y [expr {($time - 160e-6) / 1e-6}]
+        set level 1.65
+        if {$x > 0} {
+            set level [expr {$level - 1.5e-3 * $x * exp(1 - $x)}]
+        }
+        if {$y > 0} {
+            set level [expr {$level + 0.8e-3 * $y * exp(1 - $y)}]
+        }
+        lappend out $level
+    }
+    write_table $path {time v(speed_drive) v(out)} [list $times $speed $out]
+}
+
+test toggle-1.1 {dip to fast and rise back, each from its own edge} -setup {
+    set directory [makeDirectory run]
+    toggle_data [file join $directory toggle.dat]
+} -body {
+    lassign [post toggle $directory] code output
+    list $code [near [figure $output to_fast_mv] 1.5 0.01] [near [figure $output to_lowpower_mv] 0.8 0.01]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 1}
+
+test toggle-1.2 {a first change to the low-power range fails} -setup {
+    set directory [makeDirectory run]
+    toggle_data [file join $directory toggle.dat] 0
+} -body {
+    lassign [post toggle $directory] code output
+    list $code [string match "*not to the fast range*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
+
+test toggle-1.3 {no data file} -setup {
+    set directory [makeDirectory run]
+} -body {
+    lassign [post toggle $directory] code output
+    list $code [string match "*the run wrote no toggle.dat*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
+
+# release: four steps, each settling with 2 us, the supply decaying to its rest with its own time constant
+
+proc release_data {path decays} {
+    set edges {100e-6 250e-6 400e-6 550e-6}
+    set levels {0.3 1.65 3.0 1.65}
+    set times [grid 700e-6 0.1e-6]
+    set drive {}
+    set out {}
+    set supply {}
+    foreach time $times {
+        set step [expr {$time < 100e-6 ? -1 : min(3, int(floor(($time - 100e-6) / 150e-6 + 1e-9)))}]
+        if {$step < 0} {
+            lappend drive 1.65
+            lappend out 1.65
+            lappend supply 4e-6
+            continue
+        }
+        set since [expr {$time - [lindex $edges $step]}]
+        set level [lindex $levels $step]
+        set before [expr {$step == 0 ? 1.65 : [lindex $levels $step-1]}]
+        lappend drive $level
+        lappend out [expr {$level + ($before - $level) * exp(-$since / 2e-6)}]
+        lappend supply [expr {4e-6 + 40e-6 * exp(-$since / [lindex $decays $step])}]
+    }
+    write_table $path {time v(drive) v(out) supply} [list $times $drive $out $supply]
+}
+
+test release-1.1 {the slow third step is the worst} -setup {
+    set directory [makeDirectory run]
+    release_data [file join $directory release.dat] {10e-6 10e-6 30e-6 10e-6}
+} -body {
+    lassign [post release $directory] code output
+    set expected [expr {(30 * log(10) - 2 * log(1.35 / 2e-3))}]
+    set ratio [expr {$expected / (10 * log(10) - 2 * log(1.35 / 2e-3))}]
+    list $code [near [figure $output release_us] $expected 0.1] [figure $output worst_step] \
+        [near [figure $output rail_ratio] $ratio 0.01]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 3 1}
+
+test release-1.2 {the slow first step is the worst} -setup {
+    set directory [makeDirectory run]
+    release_data [file join $directory release.dat] {30e-6 10e-6 10e-6 10e-6}
+} -body {
+    lassign [post release $directory] code output
+    set expected [expr {(30 * log(10) - 2 * log(1.35 / 2e-3))}]
+    list $code [near [figure $output release_us] $expected 0.1] [figure $output worst_step] \
+        [expr {[figure $output rail_ratio] > 3}]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 1 1}
+
+test release-1.4 {a slow step back to mid-supply is no rail excess} -setup {
+    set directory [makeDirectory run]
+    release_data [file join $directory release.dat] {10e-6 30e-6 10e-6 10e-6}
+} -body {
+    lassign [post release $directory] code output
+    list $code [figure $output worst_step] [expr {[figure $output rail_ratio] < 0.4}]
+} -cleanup {
+    removeDirectory run
+} -result {0 2 1}
+
+test release-1.3 {stuck output} -setup {
+    set directory [makeDirectory run]
+    release_data [file join $directory release.dat] {10e-6 10e-6 10e-6 10e-6}
+    set channel [open [file join $directory release.dat] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend kept " [join [lreplace $line 2 2 [format %.10e 1.65]] { }]"
+    }
+    set channel [open [file join $directory release.dat] w]
+    puts $channel [join $kept \n]
+    close $channel
+} -body {
+    lassign [post release $directory] code output
+    list $code [string match "*output rests at 1.6500 V*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
+
+# bias order: ibias 100 us after the supply, settling with 5 us; supply 50 us after ibias, settling with 3 us
+
+proc bias_order_data {path {stuck 0}} {
+    set times [grid 250e-6 0.1e-6]
+    set columns [lrepeat 7 {}]
+    foreach time $times {
+        set late [expr {$time - 100e-6}]
+        set early [expr {$time - 50e-6}]
+        set row [list [expr {$late < 0 ? 2e-9 : 4e-6}] \
+            [expr {$late < 0 ? 0 : min(250e-9, 250e-9 * $late / 10e-6)}] \
+            [expr {$late < 0 || $stuck ? 0 : 1.65 * (1 - exp(-$late / 5e-6))}] 1.65 \
+            [expr {$early < 0 ? 0 : min(3.3, 3.3 * $early / 10e-6)}] \
+            [expr {$early < 0 ? 0 : 1.65 * (1 - exp(-$early / 3e-6))}] \
+            [expr {$early < 0 ? 0 : min(1.65, 1.65 * $early / 10e-6)}]]
+        for {set i 0} {$i < 7} {incr i} {
+            lset columns $i end+1 [lindex $row $i]
+        }
+    }
+    write_table $path {time supply_late bias_late v(out_late) v(inp_late) v(vdd_early) v(out_early) v(inp_early)} \
+        [linsert $columns 0 $times]
+}
+
+test bias_order-1.1 {known current and settling in both orders} -setup {
+    set directory [makeDirectory run]
+    bias_order_data [file join $directory bias_order.dat]
+} -body {
+    lassign [post bias_order $directory] code output
+    list $code [near [figure $output absent_ua] 0.002 1e-6] \
+        [near [figure $output late_us] [expr {5 * log(825)}] 0.05] \
+        [near [figure $output early_us] [expr {3 * log(825)}] 0.05]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 1 1}
+
+test bias_order-1.2 {an output that never comes up fails} -setup {
+    set directory [makeDirectory run]
+    bias_order_data [file join $directory bias_order.dat] 1
+} -body {
+    lassign [post bias_order $directory] code output
+    list $code [string match "*output rests at 0.0000 V*" $output] [regexp -line {^\w+ = } $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1 0}
+
+test bias_order-1.3 {garbled data file} -setup {
+    set directory [makeDirectory run]
+    file copy [file join $root tests cases garbled.dat] [file join $directory bias_order.dat]
+} -body {
+    lindex [post bias_order $directory] 0
+} -cleanup {
+    removeDirectory run
+} -result 1
+
+# operating point of the ac benches
+
+test operating_point-2.1 {the stability post fails on a false point} -setup {
+    set directory [makeDirectory run]
+    set channel [open [file join $directory op.dat] w]
+    puts $channel "out 2.86 inp 1.8 flagp 3.3 flagn 3.3 vdd 3.6 supply_ua 40 speed 0"
+    close $channel
+    file copy [file join $root tests cases table.dat] [file join $directory stability.dat]
+} -body {
+    lassign [post stability $directory] code output
+    list $code [string match "*does not regulate*" $output] [regexp -line {^pm_deg = } $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1 0}
+
+test operating_point-2.2 {the gain post fails without its operating point} -setup {
+    set directory [makeDirectory run]
+} -body {
+    lassign [post gain $directory] code output
+    list $code [string match "*the run wrote no op.dat*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
 
 cleanupTests
 
