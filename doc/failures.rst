@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was designed, with its cause and its fix. Every figure
-here comes from the schematic: scratch ngspice runs of the cells that each note names, or the
+Each failure met while the circuit was designed, with its cause and its fix. Every figure here
+comes from the schematic: scratch ngspice runs of the cells that each note names, or the
 project's benches through `signoff sim` at one corner or a whole `signoff run`, as stated.
 
 Left summing cascode in triode, fast range boosted
@@ -50,6 +50,29 @@ each node to ground), with which source stepping converges to the true operating
 shunt carries at most 3.6 pA, under 1 percent of the smallest bias current in the macro (the FCS
 leak). The transient benches run without it (see below).
 
+Right-half-plane pole from impact ionisation
+--------------------------------------------
+
+Once the operating point converged, the stability bench refused every low-power run because the
+loop gain started near -180 degrees: 123 dB with a phase of -178 degrees at 1 mHz, turning to -90
+degrees above 0.1 Hz. The open loop had a right-half-plane pole near 0.05 Hz, and an open-loop DC
+sweep of inn was bistable, with no stable point between the rails. The closed loop was stable by
+the Nyquist criterion, which is why the transient benches settled. The cause was impact
+ionisation in the class-AB NMOS Mabn, which held all of gp - gn (2.16 V at tt). Its substrate
+current (4.6 pA) rises as gn falls, a conductance of about -160 pS on the common mode of gp and
+gn, while the cascoded summing branches held only +50 pS there. Returning that substrate current
+to gp in a scratch run removed the pole, which confirmed the cause.
+
+The first fix shortened the NMOS summing cascodes from 2 um to 0.5 um, which raises the
+conductance at gn to 307 pS. That was enough at tt but not at ff_cold and ff_hot, where the
+higher supply and the fast process raise the substrate current, and the whole run still found
+the pole there. Mabn now has a cascode, Mabcascode, whose gate sits one diode above the class-AB
+gate line (Mrefn3 in the reference stack), so Mabn holds about 0.5 V and the cascode the rest.
+In scratch AC runs of the bias, gm and output cells the phase at 1 mHz is within 6 degrees of 0
+at tt, ss and ff, hot and cold, in both ranges. The short summing cascodes were kept, because
+with 2 um cascodes ff_hot in low power still showed the pole. This departs from the plan's note of
+cascodes 2 um long or more, which was given for gain.
+
 Time step too small at ibias
 ----------------------------
 
@@ -94,3 +117,97 @@ ground within a few nanoseconds, and a PMOS copy of the sense current refills it
 flag now reaches 98 percent (low power) and 96 percent (fast) of the full peak. Because the
 switch now opens slowly, the boost falls to 1/e after 12.5 to 13.2 us in low power instead of
 6.2 to 6.7 us, while the time constant of the decay itself is unchanged.
+
+Clamps fighting through the class-AB PMOS without ibias
+-------------------------------------------------------
+
+The first bias-present sense clamped gp to vdd and gn to vss while ibias was absent, and the
+supply still drew 2.0 uA at tt (scratch transient of the whole macro, 90 us after the supply with
+no ibias). The floating class-AB PMOS Mabp, whose gate line floats about two diodes below vdd
+without bias, conducted from the clamped gp to the clamped gn. Two more clamps hold the class-AB
+gates ab_gate_p at vdd and ab_gate_n at vss, and the supply current without ibias fell to
+1.7 nA in the same run.
+
+Flag held by a starved sense pair
+---------------------------------
+
+A standing bleed of 1/32 of the sense current in each branch did not release the boost near a
+rail: the release bench at tt still gave 53 us (to 0.3 V) and 56 us (to 3.0 V) from settling to
+the supply back within twice its rest, against 37 us for the steps back to mid-supply. The
+comparator node of the starved pair recovered through a net current of about 2 nA. A bleed of a
+quarter of the tail (0.75/4 um) recovers it through about 11 nA, and the rail steps then
+released in 34 and 40 us against 36 us at mid-supply (scratch runs of the release deck at tt).
+The bleed widened the dead zone, so the comparator sources went from 1.6 to 1.4 times the loads,
+which keeps it at 17.2 mV (NMOS pair) and 19.4 mV (PMOS pair) at tt (scratch ramp of the sense
+inputs with the whole macro).
+
+Output drift under a DC load while the boost decays
+---------------------------------------------------
+
+With 100 kOhm to mid-supply beside the 100 pF, the low-power fall settled in 64 us at tt
+(settle deck with rload). At 1.15 V the output NMOS carries the 5 uA load on top of the PMOS
+current, so as the boost decays its current falls about 8 times while the PMOS current falls
+about 31 times, and the two gates move by different amounts. Their common motion, about 26 mV,
+charges both Miller capacitors through the input stage, whose gm falls with the boost, and the
+output drifted 2.75 mV before the idle loop brought it back. The first load runs also reported
+8 us, because the 100 us window ended on the drift and the output's own final value was taken
+there; the load case now has a 400 us window. The decay leak of the FCS became four devices in
+series, which slows the decay four times: the drift fell to 0.69 mV and the fall to 8.5 us in
+the same deck. The boost after power-up and after each step now lingers longer, so the
+low-power settle, release, toggle and wake-up benches rest 400 us before their first step, and
+the wake-up sequence dwells 160 us on each step.
+
+Operating point of the AC benches lost with a larger PMOS fold mirror
+---------------------------------------------------------------------
+
+With the PMOS summing mirror enlarged four times (80/5 um) for offset, gmin and source stepping
+and the transient operating point all failed on the stability bench at tt, with nan on the
+mirror's gate. The benches opened the loop at DC through a 1 kOhm by 1 kF filter, which the
+transient operating point could not charge, so when it did converge it left the follower at a
+rail (out 3.30 V for inp 1.65 V, both flags on); the new operating-point check refused those
+points. The AC benches now close the loop through the AC injection source itself, placed between
+out and inn, which every operating-point method sees as a follower. The PMOS mirror went back to
+40/2.5 um.
+
+Speed change at rest moved by the larger NMOS fold mirror
+---------------------------------------------------------
+
+With the NMOS summing mirror four times larger (48/10 um), a speed change at rest moved the
+output by 10.2 mV (to fast) and 8.6 mV (back) at tt, against 2.1 and 0.8 mV with the 24/5 um
+mirror (scratch runs of the toggle deck with 400 us of rest). The larger mirror is four times
+slower at the same current, so the summing node follows the switched fold and tail currents
+late. The mirror stayed at 24/5 um, and the range switches now follow one slow ramp instead of
+the speed pin and its inverse: with an 8 x 8 um ramp capacitor the toggle gave 2.10 mV, with
+16 x 16 um 1.84 mV, and with 24 x 24 um 1.52 mV, at tt. Switching all segments from one sharp
+node, without the ramp, gave 11.4 mV.
+
+Fold margin at idle against impact ionisation at ff_hot
+-------------------------------------------------------
+
+At ss_cold in low power the NMOS fold drains had 81 mV at idle. Three changes were tried, each
+with scratch AC runs of the stability benches at ss_cold, ff_hot and ff_cold:
+
+- A longer ncas diode (3.5 to 8 um) gave 95 to 121 mV at ss_cold, but squeezed the left NMOS
+  summing cascode to 83 mV (8 um) and 15 mV (6 um, with the larger mirror) with the fast range
+  boosted at ff_hot.
+- A current into the ncas diode that is neither ranged nor boosted gave 124 mV, but at ff_hot in
+  low power the loop gain turned positive at DC (127 dB at -175 degrees), the impact-ionisation
+  pole of the note above.
+- Wider summing cascodes M11 and M12: 48 um gave 96 mV, 64 um 99.97 mV, and 80 and 96 um gave
+  105 mV with the impact-ionisation pole back at ff_hot in low power.
+
+The cascodes are 64 um, the widest that keeps the pole away, and the idle fold margin at ss_cold
+stands at its best figure in signoff/pending.
+
+Time step too small at ibias, again
+-----------------------------------
+
+A whole run lost one offset sample (tt, fast, 0.3 V, sample 14) and the dead-zone sweep one run
+(ss_cold, mid-supply) to a time step too small at ibias during the power-up. Both ran through
+with abstol=1e-13 (0.1 pA, against the default 1 pA), which also suits a macro whose decay leak
+carries about 0.1 nA, and with trtol=1; a doubled ibias capacitance or 1 GOhm from ibias to
+ground also passed, and 1 GOhm to vdd did not. With abstol=1e-13 alone the next whole run still
+lost four offset samples at 0.3 V (tt, low power) about 5.9 us into the power-up. trtol=1 holds
+the local truncation error seven times tighter than ngspice's default; it ran the first of them
+through, as did a 0.1 us maximum step or ibias delayed by 10 us, and it cost 3 percent of the run
+time on an offset sample. Every simulation now runs with abstol=1e-13 and trtol=1.
