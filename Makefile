@@ -4,7 +4,7 @@ CELLS := atrestboost_bias atrestboost_gm atrestboost_output atrestboost_mcs atre
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists wakeup test crossings deadzone handover mismatch
+.PHONY: all netlists layout rules picture wakeup test crossings deadzone handover mismatch
 
 all: wakeup
 
@@ -21,10 +21,30 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@drawn=$$(grep -c '^C {sg13g2_pr/' $<); written=$$(grep -c '^X' $@); \
 	[ "$$drawn" -eq "$$written" ] || { echo "$*: $$drawn devices drawn, $$written written"; rm -f $@; exit 1; }
 
+layout: build/layout/atrestboost_core.gds build/layout/atrestboost_core.spice
+
+# magic exits 0 after a failed script, so the GDS itself is checked
+build/layout/atrestboost_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/atrestboost_core.tcl > magic.log 2>&1 < /dev/null || true
+	@test -s $@ || { echo "no GDS of the core, see build/layout/magic.log"; exit 1; }
+
+build/layout/atrestboost_core.spice: $(NETLISTS) spice/atrestboost_core.spice
+	@mkdir -p build/layout
+	cat $(NETLISTS) spice/atrestboost_core.spice > $@
+
+rules: build/layout/atrestboost_core.gds
+	@mkdir -p build/rules
+	klayout -b -r layout/rules.drc -rd gds=$< -rd top=atrestboost_core -rd report=build/rules/atrestboost_core.lyrdb
+
+picture: build/layout/atrestboost_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/img/layout.png
+
 wakeup: netlists
 	signoff sim signoff/atrestboost.toml wakeup --corner tt
 
-test: netlists
+test: netlists layout
 	@tclsh tests/run.tcl $(CONFIGS)
 
 # sweeps outside sign-off; doc/corners.rst records their results

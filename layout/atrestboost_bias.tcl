@@ -1,6 +1,6 @@
 namespace eval atrestboost_bias {
     variable width 73.0
-    variable height 108.0
+    variable height 122.0
 
     proc um {v} {expr {round($v * 200) / 200.0}}
 
@@ -363,7 +363,7 @@ namespace eval atrestboost_bias {
         # ramp capacitor, top left corner
         # the top plate comes down through TopVia1, a Metal5 island and Metal4:
         # with the plate, the leaf's only Metal4 and above.
-        device Cramp cap_cmim 0 10.6 96.4 w 16 l 16
+        device Cramp cap_cmim 0 17.6 103.4 w 30 l 30
         rect metal6 3.15 84.1 4.95 89.2
         rect metal5 3.05 83.3 5.05 85.3
         rect via5 3.74 84.5 4.36 85.12
