@@ -9,7 +9,10 @@ open-loop dc gain with the loop closed at dc only
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
 
-vsupply vdd 0 {vdd}
+* decoupled supply, so the transient that finds the operating point powers up over 10 us
+vsupply supply 0 {vdd}
+rsupply supply vdd 100
+csupply vdd 0 100n
 ibias vdd ibias 250n
 * pin and wire capacitance of the bias source
 cbias ibias 0 1p
@@ -34,6 +37,9 @@ cload out 0 100p
 
 .control
 set num_threads=1
+* the operating point comes from 600 us of transient from zero, because gmin and source
+* stepping fail on the extracted core and can end away from the regulated point
+optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(out) v(xdut.xcore.flagp) v(xdut.xcore.flagn) v(vdd) i(vsupply)

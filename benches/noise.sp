@@ -11,7 +11,10 @@ output noise of the follower, 10 Hz to 1 MHz
 * klu gives wrong .noise results, so the sparse solver is forced
 .options sparse
 
-vsupply vdd 0 {vdd}
+* decoupled supply, so the transient that finds the operating point powers up over 10 us
+vsupply supply 0 {vdd}
+rsupply supply vdd 100
+csupply vdd 0 100n
 ibias vdd ibias 250n
 * pin and wire capacitance of the bias source
 cbias ibias 0 1p
@@ -32,6 +35,9 @@ cload out 0 100p
 
 .control
 set num_threads=1
+* the operating point comes from 600 us of transient from zero, because gmin and source
+* stepping fail on the extracted core and can end away from the regulated point
+optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
 op

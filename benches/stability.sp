@@ -9,7 +9,10 @@ unity-gain loop phase margin, boost idle
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
 
-vsupply vdd 0 {vdd}
+* decoupled supply, so the transient that finds the operating point powers up over 10 us
+vsupply supply 0 {vdd}
+rsupply supply vdd 100
+csupply vdd 0 100n
 ibias vdd ibias 250n
 * pin and wire capacitance of the bias source
 cbias ibias 0 1p
@@ -34,9 +37,12 @@ cload out 0 {cload}
 
 .control
 set num_threads=1
+* the operating point comes from 600 us of transient from zero, because gmin and source
+* stepping fail on the extracted core and can end away from the regulated point
+optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
-save v(inn) v(out) v(inp) v(xdut.xcore.flagp) v(xdut.xcore.flagn) v(vdd) i(vsupply) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xgm.bottom_left) v(xdut.xcore.xgm.bottom_right) v(xdut.xcore.xgm.top_left) v(xdut.xcore.xgm.top_right) v(xdut.xcore.xgm.mirror_bottom) v(xdut.xcore.xgm.mirror_top)
+save v(inn) v(out) v(inp) v(xdut.xcore.flagp) v(xdut.xcore.flagn) v(vdd) i(vsupply) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xgm_bottom_left) v(xdut.xcore.xgm_bottom_right) v(xdut.xcore.xgm_top_left) v(xdut.xcore.xgm_top_right) v(xdut.xcore.xgm_mirror_bottom) v(xdut.xcore.xgm_mirror_top)
 op
 let op_out = v(out)
 let op_inp = v(inp)
@@ -46,15 +52,16 @@ let op_vdd = v(vdd)
 let op_supply = -i(vsupply)*1e6
 let op_speed = speed
 echo "out $&op_out inp $&op_inp flagp $&op_flagp flagn $&op_flagn vdd $&op_vdd supply_ua $&op_supply speed $&op_speed" > op.dat
-* fold margins: drain-source voltage of each summing-mirror device and cascode
-let fold_bottom_left = v(xdut.xcore.xgm.bottom_left)
-let fold_bottom_right = v(xdut.xcore.xgm.bottom_right)
-let fold_top_left = v(vdd) - v(xdut.xcore.xgm.top_left)
-let fold_top_right = v(vdd) - v(xdut.xcore.xgm.top_right)
-let cascode_bottom_left = v(xdut.xcore.xgm.mirror_bottom) - v(xdut.xcore.xgm.bottom_left)
-let cascode_bottom_right = v(xdut.xcore.gn) - v(xdut.xcore.xgm.bottom_right)
-let cascode_top_left = v(xdut.xcore.xgm.top_left) - v(xdut.xcore.xgm.mirror_top)
-let cascode_top_right = v(xdut.xcore.xgm.top_right) - v(xdut.xcore.gp)
+* fold margins: drain-source voltage of each summing-mirror device and cascode; the drawn
+* core is extracted flat, so a net of the gm cell is named xgm_net
+let fold_bottom_left = v(xdut.xcore.xgm_bottom_left)
+let fold_bottom_right = v(xdut.xcore.xgm_bottom_right)
+let fold_top_left = v(vdd) - v(xdut.xcore.xgm_top_left)
+let fold_top_right = v(vdd) - v(xdut.xcore.xgm_top_right)
+let cascode_bottom_left = v(xdut.xcore.xgm_mirror_bottom) - v(xdut.xcore.xgm_bottom_left)
+let cascode_bottom_right = v(xdut.xcore.gn) - v(xdut.xcore.xgm_bottom_right)
+let cascode_top_left = v(xdut.xcore.xgm_top_left) - v(xdut.xcore.xgm_mirror_top)
+let cascode_top_right = v(xdut.xcore.xgm_top_right) - v(xdut.xcore.gp)
 echo "fold_bottom_left $&fold_bottom_left fold_bottom_right $&fold_bottom_right fold_top_left $&fold_top_left fold_top_right $&fold_top_right cascode_bottom_left $&cascode_bottom_left cascode_bottom_right $&cascode_bottom_right cascode_top_left $&cascode_top_left cascode_top_right $&cascode_top_right" > fold.dat
 ac dec 40 1m 100meg
 let ratio = -v(out)/v(inn)

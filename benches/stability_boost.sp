@@ -10,7 +10,10 @@ unity-gain loop phase margin with the boost held at its peak
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
 
-vsupply vdd 0 {vdd}
+* decoupled supply, so the transient that finds the operating point powers up over 10 us
+vsupply supply 0 {vdd}
+rsupply supply vdd 100
+csupply vdd 0 100n
 ibias vdd ibias 250n
 * pin and wire capacitance of the bias source
 cbias ibias 0 1p
@@ -41,9 +44,12 @@ cload out 0 {cload}
 
 .control
 set num_threads=1
+* the operating point comes from 600 us of transient from zero, because gmin and source
+* stepping fail on the extracted core and can end away from the regulated point
+optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
-save v(inn) v(out) i(vsupply) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgm.bottom_left) v(xdut.xgm.bottom_right) v(xdut.xgm.top_left) v(xdut.xgm.top_right) v(xdut.xgm.mirror_bottom) v(xdut.xgm.mirror_top) v(inp) v(xdut.flagp) v(xdut.flagn)
+save v(inn) v(out) i(vsupply) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgm_bottom_left) v(xdut.xgm_bottom_right) v(xdut.xgm_top_left) v(xdut.xgm_top_right) v(xdut.xgm_mirror_bottom) v(xdut.xgm_mirror_top) v(inp) v(xdut.flagp) v(xdut.flagn)
 op
 let op_out = v(out)
 let op_inp = v(inp)
@@ -54,15 +60,16 @@ let op_supply = -i(vsupply)*1e6
 let op_speed = speed
 echo "out $&op_out inp $&op_inp flagp $&op_flagp flagn $&op_flagn vdd $&op_vdd supply_ua $&op_supply speed $&op_speed" > op.dat
 
-* fold margins: drain-source voltage of each summing-mirror device and cascode
-let fold_bottom_left = v(xdut.xgm.bottom_left)
-let fold_bottom_right = v(xdut.xgm.bottom_right)
-let fold_top_left = v(vdd) - v(xdut.xgm.top_left)
-let fold_top_right = v(vdd) - v(xdut.xgm.top_right)
-let cascode_bottom_left = v(xdut.xgm.mirror_bottom) - v(xdut.xgm.bottom_left)
-let cascode_bottom_right = v(xdut.gn) - v(xdut.xgm.bottom_right)
-let cascode_top_left = v(xdut.xgm.top_left) - v(xdut.xgm.mirror_top)
-let cascode_top_right = v(xdut.xgm.top_right) - v(xdut.gp)
+* fold margins: drain-source voltage of each summing-mirror device and cascode; the drawn
+* core is extracted flat, so a net of the gm cell is named xgm_net
+let fold_bottom_left = v(xdut.xgm_bottom_left)
+let fold_bottom_right = v(xdut.xgm_bottom_right)
+let fold_top_left = v(vdd) - v(xdut.xgm_top_left)
+let fold_top_right = v(vdd) - v(xdut.xgm_top_right)
+let cascode_bottom_left = v(xdut.xgm_mirror_bottom) - v(xdut.xgm_bottom_left)
+let cascode_bottom_right = v(xdut.gn) - v(xdut.xgm_bottom_right)
+let cascode_top_left = v(xdut.xgm_top_left) - v(xdut.xgm_mirror_top)
+let cascode_top_right = v(xdut.xgm_top_right) - v(xdut.gp)
 echo "fold_bottom_left $&fold_bottom_left fold_bottom_right $&fold_bottom_right fold_top_left $&fold_top_left fold_top_right $&fold_top_right cascode_bottom_left $&cascode_bottom_left cascode_bottom_right $&cascode_bottom_right cascode_top_left $&cascode_top_left cascode_top_right $&cascode_top_right" > fold.dat
 ac dec 40 1m 100meg
 let ratio = -v(out)/v(inn)
