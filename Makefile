@@ -41,21 +41,21 @@ rules: build/layout/atrestboost_core.gds
 picture: build/layout/atrestboost_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/img/layout.png
 
-wakeup: netlists
+wakeup: layout
 	signoff sim signoff/atrestboost.toml wakeup --corner tt
 
 test: netlists layout
 	@tclsh tests/run.tcl $(CONFIGS)
 
 # sweeps outside sign-off; doc/corners.rst records their results
-crossings: netlists
+crossings: layout
 	tclsh sweeps/run.tcl build/sweeps/crossings sweeps/crossings.jobs
 
-deadzone: netlists
+deadzone: layout
 	tclsh sweeps/run.tcl build/sweeps/deadzone sweeps/deadzone.jobs
 
-handover: netlists
+handover: layout
 	signoff sim sweeps/sweeps.toml handover --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/sweeps/handover
 
-mismatch: netlists
+mismatch: layout
 	signoff sim signoff/atrestboost.toml offset --samples 300 --out build/sweeps/mismatch

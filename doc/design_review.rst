@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, and a second
-reading of the plan added one more case. Each finding was worked by hand from the plan's numbers
-and the kit's model cards. The table keeps the failing case, its severity, the fix, and the
-test or run that covers it. Rows of the locked limits are named as in signoff/atrestboost.toml.
+The plan was reviewed against the specification before design work started (R1 to R5), a second
+reading of the plan added one more case (S1), and the first cut was reviewed once it met its
+binding rows on the schematic (R6 to R17). The plan's findings were worked from its numbers and
+the kit's model cards, without simulation; the first cut's come from `signoff sim` runs of its
+netlists on scratch decks. The table keeps the failing case, its severity, the fix, and the test
+or run that covers it. Rows are named as in signoff/atrestboost.toml, and the own rows added for
+the first cut's findings are listed there with the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -43,23 +46,26 @@ test or run that covers it. Rows of the locked limits are named as in signoff/at
      - A translinear minimum against a fixed threshold keeps a flag on in 20 to 40 percent of
        parts, or where a sense tail starves near a rail, and the boost rests at its peak.
      - high
-     - Each selector compares each branch with about 0.68 (NMOS pair) or 0.70 (PMOS pair) of
-       the other branch, which is about 0.40 of the pair's own sum, with a hold-off of 1/32 of
-       the sense current on each comparator. Sense devices and selector mirrors are 80 um2.
+     - Each selector compares each branch, with a bleed of a quarter of the tail added to both,
+       with 0.71 of the other branch (comparator sources 1.4 times the loads, from units of
+       2 um), which is about 0.42 of the pair's own sum, with a hold-off of 1/32 of the sense
+       current on each comparator. Sense devices and selector mirrors are 80 um2.
      - power_lp over the slow input ramp of the quiescent bench; the project's own row
-       rest_power over 30 offset samples at three input levels.
+       rest_power_lp over 30 offset samples at 0.3 V, mid-supply, 3.0 V and the two hand-over
+       levels of the input pairs; `make mismatch` at 300 samples (doc/corners.rst).
    * - R4
      - The dead zone is proportional to absolute temperature, so a step at its edge settles
        unboosted in 43 to 48 us at ss_hot, and the zone is 3.2 offset sigmas wide at -40 C.
      - medium
-     - Dead zone of 16 mV at 27 C (12.5 mV at -40 C, 19 mV at 85 C, MCS scratch bench), hold node charged by a
-       sink of 1.7 times the sense current, decay from a leak on the hold capacitor. Either
+     - Static dead zone of 17.2 mV (NMOS pair) and 19.4 mV (PMOS pair) at tt (scratch ramp of
+       the sense inputs), hold node charged by a sink of 1.7 times the sense current, decay
+       from a leak on the hold capacitor. Either
        flag empties a stretch node that a copy of the sense current refills, so the attack
        switch stays closed for 1.2 us (low power) or 0.2 us (fast) after even a 50 ns flag,
        and the peak is reached within 0.7 us (FCS scratch bench, tt).
      - wakeup rows at tt and the project's own rows wakeup_lp_corners and
-       wakeup_fast_corners at every corner, including the 18 mV steps at the dead-zone edge
-       near each rail.
+       wakeup_fast_corners at every corner, with steps at the dead-zone edge that `make
+       deadzone` finds (see R8).
    * - R5
      - Halving the FCS scale factor leaves fast settling within its row, so that fault would
        not be caught.
@@ -81,7 +87,118 @@ test or run that covers it. Rows of the locked limits are named as in signoff/at
      - pm_idle and pm_boost at 200 pF in the fast range, and the project's own rows
        pm_idle_target and pm_boost_target.
 
+   * - R6
+     - With the supply up and ibias absent (a bias generator that wakes after the supply), the
+       folded-cascode outputs float to mid-supply, both output devices turn fully on and the
+       macro draws 2637 uA at tt.
+     - high
+     - A bias-present sense in atrestboost_bias, an ibias copy (1:1) against four 0.3/100 um
+       PMOS leaks of about 75 nA, drives the line unbiased. It clamps gp to vdd, gn to vss and
+       the two class-AB gate lines in atrestboost_output, and the boost line to vss in
+       atrestboost_bias. The class-AB gates must be clamped too, or the clamps fight through
+       Mabp (doc/failures.rst).
+     - The project's own rows bias_absent (at most 1 uA), bias_late and bias_early (at most
+       100 us from the late ibias or supply to 2 mV), each range, every corner
+       (benches/bias_order.sp).
+   * - R7
+     - Near a rail one sense pair starves, its comparator node recovers through a few nA, and
+       the boost stays on for 35 to 90 us after the output has settled.
+     - high
+     - A standing bleed of a quarter of the tail in each sense branch (0.75/4 um), with the
+       comparator sources cut from 1.6 to 1.4 times the loads so that the dead zone keeps its
+       width.
+     - The project's own row release_rail (release after settling at a rail over that at
+       mid-supply, at most 1.2) and release_lp and release_fast (at most 160 and 30 us, which
+       hold the slow decay of R16), each range, every corner (benches/release.sp).
+   * - R8
+     - The wake-up bench's 18 mV steps at the dead-zone edge stay unboosted with room to spare;
+       at ss_hot near 0.3 V steps up to about 34 mV might stay unboosted and reach 40 us.
+     - high
+     - `make deadzone` sweeps 10 to 36 mV at each corner and level. The largest unboosted step
+       is 16 to 26 mV, and the slowest unboosted step settles in 35.7 us (ss_hot, 0.3 V), so the
+       selector was kept. The wake-up bench steps by 18, 22 and 26 mV up from 0.3 V, 22 mV at
+       mid-supply and 16, 20 and 24 mV down from vdd - 0.3 V, each after the previous boost has
+       decayed.
+     - wakeup_lp, wakeup_fast, wakeup_lp_corners and wakeup_fast_corners; the sweep's table in
+       doc/corners.rst.
+   * - R9
+     - A settle or wake-up data file whose output stays at 0.2 V gives a settling time of 0, and
+       an empty netlist passed the wake-up row.
+     - high
+     - Every settling post fails when a window's final output lies more than 10 mV from its
+       drive, or after a kick from its level before the kick (measure::check_rest).
+     - tests settle-1.4, wakeup-1.4, wakeup-1.5, release-1.3, bias_order-1.2 and check_rest-1.x.
+   * - R10
+     - With PDK_ROOT unset, or one mistyped symbol, the leaf netlists lose devices and the
+       build passes.
+     - high
+     - The netlist rule fails on any missing symbol and when the netlist has fewer devices than
+       the schematic draws; the Makefile gives PDK_ROOT its default.
+     - tests netlist-1.1 to netlist-1.3.
+   * - R11
+     - A speed change at rest moves the output by 2.44 mV (low power to fast, tt), because the
+       segments switch at different instants from speed and its inverse.
+     - medium
+     - Every range switch follows one internal ramp, charged and discharged at 50 nA into a
+       30 x 30 um capacitor, so the segments change over tens of microseconds and the loop
+       follows.
+     - The project's own rows toggle_to_fast and toggle_to_lowpower, at most 2 mV, every corner
+       (benches/toggle.sp).
+   * - R12
+     - At ss_cold idle the NMOS fold drains have 81 mV.
+     - low
+     - Summing cascodes M11 and M12 widened from 16 to 24 um. A longer ncas diode, a lift
+       current into it, and wider cascodes each either squeezed the boosted cascodes at ff_hot
+       or brought back the impact-ionisation pole there (doc/failures.rst).
+     - The project's own row fold_margin_idle (at least 100 mV) at every corner, on the
+       extracted core.
+   * - R13
+     - The fold mirrors dominate the offset (120 and 100 um2 against the plan's 600 and
+       260 um2).
+     - low
+     - Not taken. The NMOS mirror at four times the area slowed the summing node and moved the
+       output by 10 mV on a speed change; the PMOS mirror at four times the area left the AC
+       benches without an operating point. Both stay as they were; the offset row holds.
+     - offset at 30 samples in the sign-off run and 300 samples in doc/corners.rst; listed in
+       signoff/pending as fold_mirror_area.
+   * - R14
+     - The class-AB reference device Mrefn1 (0.85 um2) spreads the rest power by 1.1 to
+       1.7 uW sigma.
+     - low
+     - Mrefn1 5.2/1.5 um and Mrefp1 11.2/0.7 um, 8 um2 each, with the width trimmed for the
+       same idle current.
+     - rest_power_lp over the samples; rest power of 300 samples in doc/corners.rst.
+   * - R15
+     - The Miller capacitors have their bottom plates on gp and gn.
+     - low
+     - Each capacitor is four 26.5 um units with the top plate on gp or gn and the bottom plate
+       on the nulling-resistor node.
+     - LVS of the drawn core (the top plate comes first); pm_idle and pm_boost.
+   * - R16
+     - With 100 kOhm to mid-supply beside the 100 pF, the low-power fall settles in 64 us at tt,
+       because the output drifts about 3 mV while the boost decays and the idle loop follows
+       slowly.
+     - high
+     - The decay leak is four devices in series, so the boost decays four times more slowly
+       and the drift stays under 1 mV. The benches rest 400 us (low power) before a step.
+     - The project's own rows settle_load_lp_rise and fall and settle_load_fast_rise and fall,
+       against the settle rows' limits, every corner (the rload case of benches/settle.sp).
+   * - R17
+     - At ss, 3.6 V, 85 C (bcs passives) the gain and stability benches print figures from an
+       operating point that does not regulate (phase margin 90.5 deg, gain 40 dB).
+     - high
+     - Every AC and noise bench writes its operating point and its post fails unless out is
+       within 5 mV of inp, the flags are in the state the bench expects and the supply current
+       is in its range. The loop is closed through the AC injection source, the operating
+       point comes from a 600 us transient of a decoupled supply (gmin and source stepping fail
+       on the extracted core), and the core-level lines carry nodesets.
+     - tests operating_point-1.x and 2.x; `make crossings` at ss_hot_high_bcs (doc/corners.rst).
+
 The plan's noise formula was low by a factor of 2 in power. The output noise power of the
 follower is n kT NF/Cc, which the noise row checks with .noise. The FCS takes its attack and its
 decay from two paths, a switched diode for the attack and a leak for the decay, because one
 diode-loaded hold node cannot give both.
+
+The FCS decay was planned at 5 to 20 us (low power) and 1 to 3 us (fast). R16 makes it four
+times slower, so it is the project's own target now, and the rows that depend on it (the settle,
+load, wake-up and release rows) judge it.

@@ -196,8 +196,23 @@ with scratch AC runs of the stability benches at ss_cold, ff_hot and ff_cold:
 - Wider summing cascodes M11 and M12: 48 um gave 96 mV, 64 um 99.97 mV, and 80 and 96 um gave
   105 mV with the impact-ionisation pole back at ff_hot in low power.
 
-The cascodes are 64 um, the widest that keeps the pole away, and the idle fold margin at ss_cold
-stands at its best figure in signoff/pending.
+On the schematic 64 um was the widest that kept the pole away, but on the extracted core it
+came back at ff_hot in low power: 137 dB at -165 degrees at 1 mHz in the stability bench, which a
+conductance of 100 pS from gn to ground removed in a scratch run. Scratch edits of the extracted
+netlist gave, for 16, 24 and 32 um, a phase at 1 mHz of -1.9, -5.0 and -14.7 degrees at ff_hot
+and a fold margin of 93, 105 and 113 mV at ss_cold, both in low power. The cascodes are 24 um.
+
+Operating point of the extracted core
+-------------------------------------
+
+With the core drawn, gmin and source stepping failed on every AC bench, and the transient
+operating point, which starts all sources at their DC value, either stopped with a time step
+too small (ff_cold) or ended with a flag on or the output at a rail, which the operating-point
+check refused (gain bench, whole run on the extracted core). The AC and noise benches now take
+the operating point from 600 us of transient at 1 us steps, with the supply fed through 100 Ohm
+and 100 nF so that it rises over 10 us, and skip the iteration and both steppings. Steps of 2 us
+still failed at tt (noise, low power) and ff_cold (stability, fast); 1 us ran both through.
+The supply resistor drops 7 mV at the fast-range rest current.
 
 Time step too small at ibias, again
 -----------------------------------

@@ -205,13 +205,13 @@ namespace eval atrestboost_gm {
                 }
                 M9_M10_b {
                     bus 4 14.0
-                    horizontal metal3 14.0 [column 4] 70.95
+                    horizontal metal3 14.0 [column 4] 63.91
                     bus 2 14.8
-                    horizontal metal3 14.8 [column 2] 63.11
+                    horizontal metal3 14.8 [column 2] 59.59
                     via1 [finger 2] [contact]
                     vertical metal2 [finger 2] $lower [contact]
                     via2 [finger 2] 15.6
-                    horizontal metal3 15.6 [finger 2] 70.07
+                    horizontal metal3 15.6 [finger 2] 63.03
                 }
                 Mstackn1 {
                     tie 2
@@ -232,25 +232,25 @@ namespace eval atrestboost_gm {
         vertical metal2 59.51 20.6 22.0
 
         # fold cascodes, nmos
-        # A B B A in eight-finger pieces above the stack replica, end dummies tied to vss;
+        # A B B A in four-finger pieces above the stack replica, end dummies tied to vss;
         # the upper mirror row's buses run on to the cascodes
-        foreach name {dummy_n1 M11_1 M12_1 M12_2 M11_2 dummy_n2} x {39.0 43.76 51.6 59.44 67.28 72.04} nf {1 8 8 8 8 1} {
-            mos $name sg13_hv_nmos 4 0.5 $nf $x 15.0 top
+        foreach name {dummy_n1 M11_1 M12_1 M12_2 M11_2 dummy_n2} x {46.04 49.04 53.36 57.68 62.0 65.0} nf {1 4 4 4 4 1} {
+            mos $name sg13_hv_nmos 3 0.5 $nf $x 15.2 top
             if {$nf == 1} {
                 rect metal1 [expr {$x - 0.59}] 10.5 [expr {$x + 0.59}] [expr {[contact] + 0.105}]
                 continue
             }
             if {[string match M11* $name]} {
-                foreach k {0 2 4 6 8} {bus $k 14.0}
-                foreach k {1 3 5 7} {bus $k 15.6}
+                foreach k {0 2 4} {bus $k 14.0}
+                foreach k {1 3} {bus $k 15.6}
             } else {
-                foreach k {0 2 4 6 8} {bus $k 14.8}
-                foreach k {1 3 5 7} {bus $k 16.4}
+                foreach k {0 2 4} {bus $k 14.8}
+                foreach k {1 3} {bus $k 16.4}
             }
         }
-        rect metal1 40.68 [expr {[contact] - 0.105}] 70.36 [expr {[contact] + 0.105}]
-        horizontal metal3 16.4 48.81 77.0
-        vertical metal1 55.52 17.1 17.95
+        rect metal1 47.72 [expr {[contact] - 0.105}] 63.32 [expr {[contact] + 0.105}]
+        horizontal metal3 16.4 52.33 77.0
+        vertical metal1 55.52 [contact] 17.95
         via1 55.52 17.8
         vertical metal2 55.52 17.8 18.8
         via2 55.52 18.8

@@ -53,13 +53,13 @@ C {lab_pin.sym} 320 520 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 320 550 0 1 {name=l24 lab=mirror_bottom}
 T {1/4 of its stack device} 360 510 0 0 0.2 0.2 {}
 T {fold mirror and cascodes} 200 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 680 0 0 {name=M11 l=0.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 680 0 0 {name=M11 l=0.5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 680 0 0 {name=l25 lab=ncas}
 C {lab_pin.sym} 320 650 0 1 {name=l26 lab=mirror_bottom}
 C {lab_pin.sym} 320 680 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 710 0 1 {name=l28 lab=bottom_left}
-T {cascode, wide for 100 mV of fold margin at idle at ss_cold; short l keeps the output conductance at gn above the impact-ionisation current of Mabn} 360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 680 0 0 {name=M12 l=0.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode; 24 um gives 100 mV of fold margin at idle at ss_cold, and wider ones let the impact-ionisation current of the class-AB pair outweigh the output conductance at gn at ff_hot; short l for the same reason} 360 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 680 0 0 {name=M12 l=0.5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 680 0 0 {name=l29 lab=ncas}
 C {lab_pin.sym} 720 650 0 1 {name=l30 lab=gn}
 C {lab_pin.sym} 720 680 0 1 {name=l31 lab=vss}
