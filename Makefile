@@ -58,4 +58,4 @@ handover: layout
 	signoff sim sweeps/sweeps.toml handover --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/sweeps/handover
 
 mismatch: layout
-	signoff sim signoff/atrestboost.toml offset --samples 300 --out build/sweeps/mismatch
+	signoff sim signoff/atrestboost.toml offset --samples 300 --schematic --out build/sweeps/mismatch

@@ -11,10 +11,10 @@ output noise of the follower, 10 Hz to 1 MHz
 * klu gives wrong .noise results, so the sparse solver is forced
 .options sparse
 
-* decoupled supply, so the transient that finds the operating point powers up over 10 us
+* decoupled supply, so the transient that finds the operating point powers up over 30 us
 vsupply supply 0 {vdd}
 rsupply supply vdd 100
-csupply vdd 0 100n
+csupply vdd 0 300n
 ibias vdd ibias 250n
 * pin and wire capacitance of the bias source
 cbias ibias 0 1p

@@ -10,10 +10,10 @@ unity-gain loop phase margin with the boost held at its peak
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
 
-* decoupled supply, so the transient that finds the operating point powers up over 10 us
+* decoupled supply, so the transient that finds the operating point powers up over 30 us
 vsupply supply 0 {vdd}
 rsupply supply vdd 100
-csupply vdd 0 100n
+csupply vdd 0 300n
 ibias vdd ibias 250n
 * pin and wire capacitance of the bias source
 cbias ibias 0 1p

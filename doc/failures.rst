@@ -210,9 +210,11 @@ operating point, which starts all sources at their DC value, either stopped with
 too small (ff_cold) or ended with a flag on or the output at a rail, which the operating-point
 check refused (gain bench, whole run on the extracted core). The AC and noise benches now take
 the operating point from 600 us of transient at 1 us steps, with the supply fed through 100 Ohm
-and 100 nF so that it rises over 10 us, and skip the iteration and both steppings. Steps of 2 us
-still failed at tt (noise, low power) and ff_cold (stability, fast); 1 us ran both through.
-The supply resistor drops 7 mV at the fast-range rest current.
+and 300 nF so that it rises over 30 us, and skip the iteration and both steppings. Steps of 2 us
+still failed at tt (noise, low power) and ff_cold (stability, fast); 1 us ran both through, and
+a whole run with 100 nF still lost three fast-range runs at ff_cold (stability at 47 and 200 pF,
+stability_boost at 200 pF), which 300 nF ran through. The supply resistor drops 7 mV at the
+fast-range rest current and 48 mV with the fast-range boost held.
 
 Time step too small at ibias, again
 -----------------------------------

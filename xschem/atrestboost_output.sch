@@ -103,7 +103,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l33 lab=ab_stack_n}
 C {lab_pin.sym} 1220 370 0 1 {name=l34 lab=ab_stack_n}
 C {lab_pin.sym} 1220 400 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1220 430 0 1 {name=l36 lab=vss}
-T {8 um2 so the output current spreads little; w trimmed for the idle current of Moutn} 1260 390 0 0 0.2 0.2 {}
+T {8 um2 so the output current spreads little; W/L of the earlier 0.5 um device keeps the idle current of Moutn} 1260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=Mrefp0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 100 0 0 {name=l37 lab=nab}
 C {lab_pin.sym} 1620 70 0 1 {name=l38 lab=ab_gate_p}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1580 400 0 0 {name=l45 lab=ab_stack_p}
 C {lab_pin.sym} 1620 370 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1620 400 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1620 430 0 1 {name=l48 lab=ab_stack_p}
-T {8 um2 so the output current spreads little; w trimmed for the idle current of Moutp} 1660 390 0 0 0.2 0.2 {}
+T {8 um2 so the output current spreads little; W/L of the earlier 0.5 um device keeps the idle current of Moutp} 1660 390 0 0 0.2 0.2 {}
 T {gate clamps without ibias} 2000 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=Mbiasedp l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 130 0 1 {name=l57 lab=biased}
