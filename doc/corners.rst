@@ -78,3 +78,105 @@ falls to half of its mid-supply current.
 
 The rest-power row of the offset bench runs at 0.45 V and 2.75 V, the typical hand-over levels,
 besides 0.3 V, mid-supply and 3.0 V.
+
+Crossings
+---------
+
+`make crossings` runs the short benches once on the extracted core at the crossings that the
+ranges allow: ss_cold_high (ss, 3.6 V, -40 C, wcs passives), ff_hot_low (ff, 3.0 V, 85 C, bcs),
+ff_cold_wcs (ff, 3.6 V, -40 C, with wcs passives against the fast MOS), ss_hot_bcs (ss, 3.0 V,
+85 C, with bcs passives against the slow MOS) and ss_hot_high_bcs (ss, 3.6 V, 85 C, bcs), the
+case in which the AC benches once printed figures from a false operating point. The corners are
+in sweeps/crossings.toml and the jobs in sweeps/crossings.jobs. The first pass ran 27 of the
+50 jobs, with the AC operating point then powered up over 10 us, and was stopped to leave the
+machine to the sign-off run; the gain and stability benches at ss_hot_high_bcs ran afterwards
+with the present 30 us power-up. Misses are marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (rows)
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_hot_bcs
+   * - settle, low power / fast (us)
+     - 8.70 / 2.77
+     - 7.90 / 2.41
+     - 8.05 / 2.62
+     - 8.64 / 2.56
+   * - gain, low power / fast (dB)
+     - 116.4 / 121.1
+     - 116.6 / 123.0
+     - 125.3 / 124.3
+     - 108.7 / 119.9
+   * - phase margin at 200 pF, idle, low power / fast (deg)
+     - 74.5 / 79.1
+     - 68.6 / 73.6
+     - 79.1 / no figure: operating point not found
+     - 63.1 / 71.1
+   * - phase margin at 200 pF, boost held, low power / fast (deg)
+     - 76.5 / 89.9
+     - 67.5 / 72.9
+     - 79.8 / no figure: operating point not found
+     - 64.5 / 70.9
+   * - fold margin at idle, low power (mV)
+     - 103.0
+     - 151.3
+     - 106.4
+     - 130.7
+   * - noise, low power / fast (uVrms)
+     - 40.7 / 39.6
+     - 56.0 / 55.2
+     - 40.3 / 38.7
+     - 56.9 / 56.2
+   * - start-up, low power / fast (us)
+     - 21.6 / 21.4
+     - 14.6 / 14.2
+     - 19.2 / 18.9
+     - 15.7 / 15.7
+   * - swing into 100 kOhm, low / high (mV)
+     - 1.9 / 1.7
+     - 2.4 / 1.7
+     - 1.7 / 1.3
+     - 2.6 / 2.0
+   * - supply without ibias, low power (uA)
+     - 0.006
+     - 0.017
+     - 0.015
+     - 0.019
+   * - settling after a late ibias, low power (us)
+     - 20.5
+     - 18.8
+     - 18.5
+     - 20.9
+   * - toggle, to fast / to low power (mV)
+     - 0.99 / 0.47
+     - 1.82 / 1.04
+     - 0.67 / 0.31
+     - missed: 2.38 / 1.48
+   * - release, low power / fast (us)
+     - 132.7 / 25.5
+     - 141.4 / missed: 30.9
+     - 134.7 / 26.9
+     - not run
+   * - release at a rail over mid-supply, low power / fast
+     - missed: 1.29 / 1.40
+     - 0.98 / missed: 1.26
+     - missed: 1.26 / 1.46
+     - not run
+
+The misses stand in signoff/pending under crossings. Near a rail at the high-supply and
+fast-cold crossings the starved sense pair still releases 26 to 46 percent later than the loop
+at mid-supply, and the speed change at ss_hot with bcs passives moves the output by 2.38 mV.
+
+At ss_hot_high_bcs, the case of the false operating point, every AC run passed its
+operating-point check: gain 109.2 dB (low power) and 120.3 dB (fast), phase margin at 200 pF
+64.1 and 71.5 deg idle, 65.1 and 72.5 deg with the boost held, and an idle fold margin of
+130.6 mV in low power (`tclsh sweeps/run.tcl` on those three jobs of sweeps/crossings.jobs).
+
+Mismatch
+--------
+
+`make mismatch` runs the offset bench with 300 samples on the schematic, for the offset row and
+the rest-power row. It has not been run yet; the sign-off run holds both rows at 30 samples.
