@@ -8,6 +8,9 @@ open-loop dc gain with the loop closed at dc only
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
+* the analysis keeps the operating point that it used, so the check below reads that point
+* and the transient that finds it runs once
+.options keepopinfo
 
 * decoupled supply, so the transient that finds the operating point powers up over 30 us
 vsupply supply 0 {vdd}
@@ -43,7 +46,8 @@ optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(out) v(xdut.xcore.flagp) v(xdut.xcore.flagn) v(vdd) i(vsupply)
-op
+ac dec 5 1e-4 10
+setplot op1
 let op_out = v(out)
 let op_inp = v(inp)
 let op_flagp = v(xdut.xcore.flagp)
@@ -52,7 +56,7 @@ let op_vdd = v(vdd)
 let op_supply = -i(vsupply)*1e6
 let op_speed = speed
 echo "out $&op_out inp $&op_inp flagp $&op_flagp flagn $&op_flagn vdd $&op_vdd supply_ua $&op_supply speed $&op_speed" > op.dat
-ac dec 5 1e-4 10
+setplot ac1
 let gain = db(v(out)/(v(inp) - v(inn)))
 wrdata gain.dat gain
 .endc

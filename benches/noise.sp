@@ -8,6 +8,9 @@ output noise of the follower, 10 Hz to 1 MHz
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
+* the analysis keeps the operating point that it used, so the check below reads that point
+* and the transient that finds it runs once
+.options keepopinfo
 * klu gives wrong .noise results, so the sparse solver is forced
 .options sparse
 
@@ -40,7 +43,8 @@ set num_threads=1
 optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
-op
+noise v(out) vdrive dec 50 10 1meg
+setplot op1
 let op_out = v(out)
 let op_inp = v(inp)
 let op_flagp = v(xdut.xcore.flagp)
@@ -49,7 +53,6 @@ let op_vdd = v(vdd)
 let op_supply = -i(vsupply)*1e6
 let op_speed = speed
 echo "out $&op_out inp $&op_inp flagp $&op_flagp flagn $&op_flagn vdd $&op_vdd supply_ua $&op_supply speed $&op_speed" > op.dat
-noise v(out) vdrive dec 50 10 1meg
 setplot noise1
 wrdata noise.dat onoise_spectrum
 .endc

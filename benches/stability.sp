@@ -8,6 +8,9 @@ unity-gain loop phase margin, boost idle
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
+* the analysis keeps the operating point that it used, so the check below reads that point
+* and the transient that finds it runs once
+.options keepopinfo
 
 * decoupled supply, so the transient that finds the operating point powers up over 30 us
 vsupply supply 0 {vdd}
@@ -43,7 +46,8 @@ optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
 save v(inn) v(out) v(inp) v(xdut.xcore.flagp) v(xdut.xcore.flagn) v(vdd) i(vsupply) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xgm_bottom_left) v(xdut.xcore.xgm_bottom_right) v(xdut.xcore.xgm_top_left) v(xdut.xcore.xgm_top_right) v(xdut.xcore.xgm_mirror_bottom) v(xdut.xcore.xgm_mirror_top)
-op
+ac dec 40 1m 100meg
+setplot op1
 let op_out = v(out)
 let op_inp = v(inp)
 let op_flagp = v(xdut.xcore.flagp)
@@ -63,7 +67,7 @@ let cascode_bottom_right = v(xdut.xcore.gn) - v(xdut.xcore.xgm_bottom_right)
 let cascode_top_left = v(xdut.xcore.xgm_top_left) - v(xdut.xcore.xgm_mirror_top)
 let cascode_top_right = v(xdut.xcore.xgm_top_right) - v(xdut.xcore.gp)
 echo "fold_bottom_left $&fold_bottom_left fold_bottom_right $&fold_bottom_right fold_top_left $&fold_top_left fold_top_right $&fold_top_right cascode_bottom_left $&cascode_bottom_left cascode_bottom_right $&cascode_bottom_right cascode_top_left $&cascode_top_left cascode_top_right $&cascode_top_right" > fold.dat
-ac dec 40 1m 100meg
+setplot ac1
 let ratio = -v(out)/v(inn)
 let gain = db(ratio)
 let phase = cph(ratio)*180/pi

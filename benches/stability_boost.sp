@@ -9,6 +9,9 @@ unity-gain loop phase margin with the boost held at its peak
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
+* the analysis keeps the operating point that it used, so the check below reads that point
+* and the transient that finds it runs once
+.options keepopinfo
 
 * decoupled supply, so the transient that finds the operating point powers up over 30 us
 vsupply supply 0 {vdd}
@@ -50,7 +53,8 @@ optran 0 0 0 1u 600u 0
 set wr_singlescale
 set wr_vecnames
 save v(inn) v(out) i(vsupply) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgm_bottom_left) v(xdut.xgm_bottom_right) v(xdut.xgm_top_left) v(xdut.xgm_top_right) v(xdut.xgm_mirror_bottom) v(xdut.xgm_mirror_top) v(inp) v(xdut.flagp) v(xdut.flagn)
-op
+ac dec 40 1m 100meg
+setplot op1
 let op_out = v(out)
 let op_inp = v(inp)
 let op_flagp = v(xdut.flagp)
@@ -71,7 +75,7 @@ let cascode_bottom_right = v(xdut.gn) - v(xdut.xgm_bottom_right)
 let cascode_top_left = v(xdut.xgm_top_left) - v(xdut.xgm_mirror_top)
 let cascode_top_right = v(xdut.xgm_top_right) - v(xdut.gp)
 echo "fold_bottom_left $&fold_bottom_left fold_bottom_right $&fold_bottom_right fold_top_left $&fold_top_left fold_top_right $&fold_top_right cascode_bottom_left $&cascode_bottom_left cascode_bottom_right $&cascode_bottom_right cascode_top_left $&cascode_top_left cascode_top_right $&cascode_top_right" > fold.dat
-ac dec 40 1m 100meg
+setplot ac1
 let ratio = -v(out)/v(inn)
 let gain = db(ratio)
 let phase = cph(ratio)*180/pi

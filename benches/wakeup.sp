@@ -35,9 +35,9 @@ vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})
 rspeed speed_drive speed 1k
 
 * steps 1 to 20 go up and back at mid-supply: 2, 5, 10, 15, 20, 30, 50, 100, 300 mV and 1 V
-* steps 21 to 35 sit at the dead-zone edge, which the deadzone sweep finds between 16 mV (cold)
-* and 26 mV (ss_hot): 22 mV at mid-supply, 18, 22 and 26 mV up from the low rail, 16, 20 and
-* 24 mV down from the high rail
+* steps 21 to 35 sit at the dead-zone edge, which the deadzone sweep finds between 38 mV (cold)
+* and 54 mV (ss_hot): 46 mV at mid-supply, 42, 46 and 54 mV up from the low rail, 34, 38 and
+* 42 mV down from the high rail
 vdrive drive 0 pwl(0 {mid}
 + {t1} {mid} {t1 + edge} {mid + 2m}
 + {t2} {mid + 2m} {t2 + edge} {mid}
@@ -59,21 +59,21 @@ vdrive drive 0 pwl(0 {mid}
 + {t18} {mid + 300m} {t18 + edge} {mid}
 + {t19} {mid} {t19 + edge} {mid + 1}
 + {t20} {mid + 1} {t20 + edge} {mid}
-+ {t21} {mid} {t21 + edge} {mid + 22m}
-+ {t22} {mid + 22m} {t22 + edge} {low}
-+ {t23} {low} {t23 + edge} {low + 18m}
-+ {t24} {low + 18m} {t24 + edge} {low}
-+ {t25} {low} {t25 + edge} {low + 22m}
-+ {t26} {low + 22m} {t26 + edge} {low}
-+ {t27} {low} {t27 + edge} {low + 26m}
-+ {t28} {low + 26m} {t28 + edge} {low}
++ {t21} {mid} {t21 + edge} {mid + 46m}
++ {t22} {mid + 46m} {t22 + edge} {low}
++ {t23} {low} {t23 + edge} {low + 42m}
++ {t24} {low + 42m} {t24 + edge} {low}
++ {t25} {low} {t25 + edge} {low + 46m}
++ {t26} {low + 46m} {t26 + edge} {low}
++ {t27} {low} {t27 + edge} {low + 54m}
++ {t28} {low + 54m} {t28 + edge} {low}
 + {t29} {low} {t29 + edge} {high}
-+ {t30} {high} {t30 + edge} {high - 16m}
-+ {t31} {high - 16m} {t31 + edge} {high}
-+ {t32} {high} {t32 + edge} {high - 20m}
-+ {t33} {high - 20m} {t33 + edge} {high}
-+ {t34} {high} {t34 + edge} {high - 24m}
-+ {t35} {high - 24m} {t35 + edge} {high}
++ {t30} {high} {t30 + edge} {high - 34m}
++ {t31} {high - 34m} {t31 + edge} {high}
++ {t32} {high} {t32 + edge} {high - 38m}
++ {t33} {high - 38m} {t33 + edge} {high}
++ {t34} {high} {t34 + edge} {high - 42m}
++ {t35} {high - 42m} {t35 + edge} {high}
 + {t36} {high} {t36 + edge} {mid})
 rsource drive inp 1k
 

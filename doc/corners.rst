@@ -2,16 +2,16 @@ Corners, crossings and mismatch
 ===============================
 
 The sign-off run judges every row at the five corners of the locked limits (tt, ss_cold, ss_hot,
-ff_cold, ff_hot). The sweeps below run outside it, through `signoff sim` on the schematic (the
-five leaf netlists with estimated wire loads), and their results are kept here, misses too.
+ff_cold, ff_hot). The sweeps below run outside it, through `signoff sim`, and their results are
+kept here, misses too. Each section names the netlist that it ran on.
 
 Dead-zone edge
 --------------
 
-`make deadzone` steps the low-power follower away from one input level and back by 10 to 36 mV
-in 2 mV steps, 250 us apart after a 400 us rest (sweeps/deadzone.sp), and calls a step boosted
-when the supply passes twice its rest. The table gives the largest step that stayed unboosted
-and the slowest settling to 2 mV among the unboosted steps.
+`make deadzone` steps the low-power follower away from one input level and back by 10 to 62 mV
+in 4 mV steps, 250 us apart after a 400 us rest (sweeps/deadzone.sp), on the extracted core, and
+calls a step boosted when the supply passes twice its rest. The table gives the largest step
+that stayed unboosted, either way, and the slowest settling to 2 mV among the unboosted steps.
 
 .. list-table::
    :header-rows: 1
@@ -21,37 +21,41 @@ and the slowest settling to 2 mV among the unboosted steps.
      - mid-supply, up
      - vdd - 0.3 V, down
    * - tt
-     - 22 mV, 27.9 us
-     - 22 mV, 12.6 us
-     - 20 mV, 21.0 us
+     - 46 mV, 32.7 us
+     - 46 mV, 15.0 us
+     - 38 mV, 24.5 us
    * - ss_cold
-     - 18 mV, 24.1 us
-     - no figure: time step too small at ibias (before abstol=1e-13)
-     - 16 mV, 17.4 us
+     - 42 mV, 30.7 us
+     - 42 mV, 13.7 us
+     - 38 mV, 22.4 us
    * - ss_hot
-     - 26 mV, 35.7 us
-     - 26 mV, 17.2 us
-     - 24 mV, 29.5 us
+     - 54 mV, missed: 40.7 us
+     - 50 mV, 19.1 us
+     - 42 mV, 32.2 us
    * - ff_cold
-     - 18 mV, 18.5 us
-     - 18 mV, 8.2 us
-     - 16 mV, 12.9 us
+     - 38 mV, 22.6 us
+     - 38 mV, 10.0 us
+     - 38 mV, 16.7 us
    * - ff_hot
-     - 26 mV, 19.9 us
-     - 24 mV, 12.9 us
-     - 22 mV, 20.3 us
+     - 54 mV, 21.8 us
+     - 46 mV, 14.2 us
+     - 42 mV, 21.6 us
 
-The dynamic edge is wider than the static dead zone (17 to 19 mV at tt) because the selector
-acts only after the error has lasted, and it is widest at ss_hot. Every unboosted step settles
-within the low-power limit of 40 us, the slowest at ss_hot near 0.3 V with 4.3 us to spare, so
-the selector was not changed. The wake-up bench steps by 18, 22 and 26 mV up from 0.3 V, 16, 20
-and 24 mV down from vdd - 0.3 V and 22 mV at mid-supply, which covers the edge at every corner.
+On the extracted core the edge lies about twice as far out as the first sweep of the schematic
+found (16 to 26 mV), because the wiring capacitance of the comparator nodes slows the selector,
+which acts only after the error has lasted. The steps back towards a rail are the slower ones:
+at ss_hot near 0.3 V the step of 42 mV back to 0.3 V stays unboosted and settles in 40.7 us,
+against the low-power limit of 40 us, while the same step away from the rail settles in
+37.1 us. The wake-up bench steps by 42, 46 and 54 mV up from 0.3 V, 46 mV at mid-supply and 34,
+38 and 42 mV down from vdd - 0.3 V, which covers the edge at every corner and the slowest
+unboosted step at ss_hot.
 
 Hand-over of the input pairs
 ----------------------------
 
 `make handover` ramps the low-power follower's input from 0.3 V to vdd - 0.3 V over 4 ms and
-records the drain current of each tail (sweeps/handover.sp). Each pair hands over where its tail
+records the drain current of each tail (sweeps/handover.sp). It ran on the schematic, the five
+leaf netlists with the estimated wire loads that the core had before it was drawn. Each pair hands over where its tail
 falls to half of its mid-supply current.
 
 .. list-table::

@@ -46,10 +46,11 @@ the first cut's findings are listed there with the locked ones.
      - A translinear minimum against a fixed threshold keeps a flag on in 20 to 40 percent of
        parts, or where a sense tail starves near a rail, and the boost rests at its peak.
      - high
-     - Each selector compares each branch, with a bleed of a quarter of the tail added to both,
+     - Each selector compares each branch, with a bleed of 3/8 of the tail added to both,
        with 0.71 of the other branch (comparator sources 1.4 times the loads, from units of
-       2 um), which is about 0.42 of the pair's own sum, with a hold-off of 1/32 of the sense
-       current on each comparator. Sense devices and selector mirrors are 80 um2.
+       2 um), with a hold-off of 1/32 of the sense current on each comparator, so a flag rises
+       when the smaller branch falls under about 0.35 of the pair's sum. Sense devices and
+       selector mirrors are 80 um2, the bleeds 18 um2 (NMOS) and 36 um2 (PMOS).
      - power_lp over the slow input ramp of the quiescent bench; the project's own row
        rest_power_lp over 30 offset samples at 0.3 V, mid-supply, 3.0 V and the two hand-over
        levels of the input pairs; `make mismatch` at 300 samples, not run yet and listed in
@@ -105,9 +106,10 @@ the first cut's findings are listed there with the locked ones.
      - Near a rail one sense pair starves, its comparator node recovers through a few nA, and
        the boost stays on for 35 to 90 us after the output has settled.
      - high
-     - A standing bleed of a quarter of the tail in each sense branch (0.75/4 um), with the
-       comparator sources cut from 1.6 to 1.4 times the loads so that the dead zone keeps its
-       width.
+     - A standing bleed of 3/8 of the tail in each sense branch, 2.25/8 um (NMOS) and 4.5/8 um
+       (PMOS), large enough in area that the threshold mismatch of the two bleeds cannot hold a
+       flag at a rail, with the comparator sources cut from 1.6 to 1.4 times the loads. A
+       quarter of the tail at 0.75/4 um failed on the extracted core (doc/failures.rst).
      - The project's own row release_rail (release after settling at a rail over that at
        mid-supply, at most 1.2) and release_lp and release_fast (at most 160 and 30 us, which
        hold the slow decay of R16), each range, every corner (benches/release.sp).
@@ -115,13 +117,14 @@ the first cut's findings are listed there with the locked ones.
      - The wake-up bench's 18 mV steps at the dead-zone edge stay unboosted with room to spare;
        at ss_hot near 0.3 V steps up to about 34 mV might stay unboosted and reach 40 us.
      - high
-     - `make deadzone` sweeps 10 to 36 mV at each corner and level. The largest unboosted step
-       is 16 to 26 mV, and the slowest unboosted step settles in 35.7 us (ss_hot, 0.3 V), so the
-       selector was kept. The wake-up bench steps by 18, 22 and 26 mV up from 0.3 V, 22 mV at
-       mid-supply and 16, 20 and 24 mV down from vdd - 0.3 V, each after the previous boost has
-       decayed.
+     - `make deadzone` sweeps 10 to 62 mV at each corner and level on the extracted core. The
+       largest unboosted step is 38 to 54 mV, and the step of 42 mV back to 0.3 V at ss_hot
+       settles unboosted in 40.7 us, against 40 us. The wake-up bench steps by 42, 46 and 54 mV
+       up from 0.3 V, 46 mV at mid-supply and 34, 38 and 42 mV down from vdd - 0.3 V, each
+       after the previous boost has decayed. Still open: the selector is not mended yet.
      - wakeup_lp, wakeup_fast, wakeup_lp_corners and wakeup_fast_corners; the sweep's table in
-       doc/corners.rst.
+       doc/corners.rst. wakeup_lp_corners misses at ss_hot (40.61 us) and stands in
+       signoff/pending.
    * - R9
      - A settle or wake-up data file whose output stays at 0.2 V gives a settling time of 0, and
        an empty netlist passed the wake-up row.
@@ -144,7 +147,8 @@ the first cut's findings are listed there with the locked ones.
        30 x 30 um capacitor, so the segments change over tens of microseconds and the loop
        follows.
      - The project's own rows toggle_to_fast and toggle_to_lowpower, at most 2 mV, every corner
-       (benches/toggle.sp).
+       (benches/toggle.sp). Still open: toggle_to_fast is 2.15 mV at ss_hot on the extracted
+       core and stands in signoff/pending.
    * - R12
      - At ss_cold idle the NMOS fold drains have 81 mV.
      - low
@@ -192,7 +196,8 @@ the first cut's findings are listed there with the locked ones.
        within 5 mV of inp, the flags are in the state the bench expects and the supply current
        is in its range. The loop is closed through the AC injection source, the operating
        point comes from a 600 us transient of a decoupled supply (gmin and source stepping fail
-       on the extracted core), and the core-level lines carry nodesets.
+       on the extracted core), the core-level lines carry nodesets, and the analysis keeps the
+       point that it used (keepopinfo), so the check reads exactly that point.
      - tests operating_point-1.x and 2.x; `make crossings` at ss_hot_high_bcs (doc/corners.rst).
 
 The plan's noise formula was low by a factor of 2 in power. The output noise power of the

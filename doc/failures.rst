@@ -141,6 +141,29 @@ The bleed widened the dead zone, so the comparator sources went from 1.6 to 1.4 
 which keeps it at 17.2 mV (NMOS pair) and 19.4 mV (PMOS pair) at tt (scratch ramp of the sense
 inputs with the whole macro).
 
+Flag held by mismatch of the bleeds, and a PMOS bleed of half its share
+-----------------------------------------------------------------------
+
+The first whole run on the extracted core failed three of the rows above. Two of the 30 offset
+samples at 0.3 V rested at 179.7 and 64.7 uW against 30 uW (rest_power_lp, tt, low power), with
+flagn on for good. With the NMOS sense pair starved there, its branches carry only the two
+bleeds, and the selector flags when one exceeds 1.4 times the other plus the hold-off. In sample
+1 the two branch loads sat 13 mV apart (2.701 and 2.688 V), which is about 1.45 times in current,
+from the threshold mismatch of two bleeds of only 3 um2 each. The same run gave a release after
+settling near vdd - 0.3 V of up to 1.49 times that at mid-supply (release_rail, ff_cold, fast)
+and 34.4 us (release_fast, ff_hot), because the PMOS bleeds had the NMOS bleeds' size: 0.75 um
+against a 6 um tail is 1/8 of it, not a quarter. The schematic had passed all three rows, since
+its samples draw other devices and it lacks the wiring capacitance of the comparator nodes.
+
+Doubling the PMOS bleeds alone fixed the high-rail steps but left 1.23 at ff_cold in low power
+on the low-rail step. Both bleeds are now 3/8 of their tail and four times the area at that
+share, 2.25/8 um (NMOS) and 4.5/8 um (PMOS), drawn above and below the tails. In scratch runs of
+the extracted netlists of the whole run with those sizes, samples 1 and 14 rested at 14.3 and
+17.5 uW. With the new core drawn, `signoff sim` of the release and offset benches gave
+release_rail at most 1.175 (ff_cold, fast), release_fast at most 26.95 us (ff_hot) and every one
+of 30 samples at 0.3 V and 3.0 V at most 18.3 uW. The larger bleed widens the dead zone, which
+`make deadzone` measured again (doc/corners.rst).
+
 Output drift under a DC load while the boost decays
 ---------------------------------------------------
 
@@ -180,6 +203,18 @@ late. The mirror stayed at 24/5 um, and the range switches now follow one slow r
 the speed pin and its inverse: with an 8 x 8 um ramp capacitor the toggle gave 2.10 mV, with
 16 x 16 um 1.84 mV, and with 24 x 24 um 1.52 mV, at tt. Switching all segments from one sharp
 node, without the ramp, gave 11.4 mV.
+
+Speed change at ss_hot on the extracted core, still open
+---------------------------------------------------------
+
+On the extracted core a change to the fast range at rest moves the output by 2.15 mV at ss_hot
+(toggle bench, whole run and `signoff sim`), against 1.50 mV at tt. The output stays flat for
+17 us and then dips for about 10 us, while the ramp, rising at about 37 mV/us, crosses the
+threshold of the four NMOS range switches, which engage together. Halving the ramp's charge and
+discharge currents (Mrampref and Mrampsink at 1/4 um) gave 1.43 mV at ss_hot and 0.97 mV at tt
+in scratch runs of the extracted toggle deck with a 200 us window, but it stretches the range
+change to about 180 us, so every fast-range bench would have to rest 200 us before its first
+step. That change is not made yet, and toggle_to_fast stands in signoff/pending.
 
 Fold margin at idle against impact ionisation at ff_hot
 -------------------------------------------------------

@@ -329,17 +329,6 @@ proc mcs::draw {} {
     foreach k {0 1 2 3} net {sensep sensen sensen sensep} {gate ma $k [dict get $ta $net]}
     tracks $ta 60.2 82.8
 
-    # bleeders
-    mos m41 n 0.75 4 2 65.0 15.8
-    tie m41 1 14.9
-    sd m41 0 14.5
-    sd m41 2 15.15
-    gate m41 0 16.05
-    gate m41 1 16.05
-    hwire m3 14.5 61.55 65.3
-    hwire m3 15.15 62.2 74.05
-    hwire m3 16.05 67.2 86.75
-
     # tail and flag pull-down
     tap p 64.5 17.25 76.2 17.75
     mos m3 n 3 4 1 65.0 18.35
@@ -356,7 +345,20 @@ proc mcs::draw {} {
     # bus to the guard ring
     via1 70.34 17.5
     via1 70.34 14.9
-    vwire m2 70.34 14.9 17.5
+    vwire m2 70.34 14.9 23.35
+
+    # bleeders, above the tail on a tie strap of their own
+    tap p 64.5 23.1 83.0 23.6
+    mos m41 n 2.25 8 2 65.0 24.2
+    tie m41 1 23.35
+    sd m41 0 24.6
+    sd m41 2 25.25
+    gate m41 0 27.3
+    gate m41 1 27.3
+    hwire m3 24.6 61.55 65.3
+    hwire m3 25.25 62.2 82.06
+    hwire m3 27.3 67.2 86.75
+    via1 70.34 23.35
 
     # pmos sense pair, ABBA in halves of 10 um, dummies, guard ring
     set yr [expr {$H - 15.2}]
@@ -370,21 +372,10 @@ proc mcs::draw {} {
     foreach k {0 1 2 3} net {sensep sensen sensen sensep} {gate mb $k [dict get $tb $net]}
     tracks $tb 60.2 85.45
 
-    # bleeders
-    set y [expr {$yr - 1.35}]
-    set tp1 [dict create pload1 $yr pload2 [expr {$yr + 0.65}]]
-    mos m43 p 0.75 4 2 65.0 $y bottom
-    tie m43 1 [expr {$yr + 0.3}]
-    sd m43 0 [dict get $tp1 pload1]
-    sd m43 2 [dict get $tp1 pload2]
-    gate m43 0 [dict get $tsp psense]
-    gate m43 1 [dict get $tsp psense]
-    hwire m3 [dict get $tp1 pload1] 65.0 84.15
-    hwire m3 [dict get $tp1 pload2] 73.75 84.8
     hwire m3 [dict get $tsp psense] 18.2 88.05
 
     # tail and flag pull-up
-    set y [expr {$y - 1.9}]
+    set y [expr {$yr - 3.25}]
     tap n 64.5 $y 76.2 [expr {$y + 0.5}]
     set tp2 [dict create psense [expr {$y - 7.8}] ptail [expr {$y - 3.5}] flagp [expr {$y - 2.85}]]
     mos m23 p 6 4 1 65.0 [expr {$y - 6.6}] bottom
@@ -401,7 +392,20 @@ proc mcs::draw {} {
     # bus to the guard ring
     via1 70.34 [expr {$y + 0.25}]
     via1 70.34 [expr {$yr + 0.3}]
-    vwire m2 70.34 [expr {$y + 0.25}] [expr {$yr + 0.3}]
+    vwire m2 70.34 78.15 [expr {$yr + 0.3}]
+
+    # bleeders, below the tail on a tie strap of their own
+    set tp1 [dict create pload1 80.0 pload2 80.65]
+    tap n 64.5 77.9 83.0 78.4
+    mos m43 p 4.5 8 2 65.0 79.0
+    tie m43 1 78.15
+    sd m43 0 [dict get $tp1 pload1]
+    sd m43 2 [dict get $tp1 pload2]
+    gate m43 0 [dict get $tp2 psense]
+    gate m43 1 [dict get $tp2 psense]
+    hwire m3 [dict get $tp1 pload1] 65.0 84.15
+    hwire m3 [dict get $tp1 pload2] 81.76 84.8
+    via1 70.34 78.15
 
     # crossing tracks
     foreach {net x1 x2} {nload1 49.35 61.85 nload2 50.0 62.5 pload1 4.75 84.15 pload2 5.4 84.8
@@ -412,14 +416,14 @@ proc mcs::draw {} {
     # pair spines
     spine 60.4 [dict get $ta sensep] [dict get $tb sensep] 30.0
     spine 61.05 [dict get $ta sensen] [dict get $tb sensen] 33.5
-    spine 61.7 [dict get $ta nload1] 14.5 [dict get $tx nload1]
-    spine 62.35 [dict get $ta nload2] 15.15 [dict get $tx nload2]
+    spine 61.7 [dict get $ta nload1] 24.6 [dict get $tx nload1]
+    spine 62.35 [dict get $ta nload2] 25.25 [dict get $tx nload2]
     spine 63.0 [dict get $ta ntail] 19.0
     spine 84.0 [dict get $tx pload1] [dict get $tp1 pload1] [dict get $tb pload1]
     spine 84.65 [dict get $tx pload2] [dict get $tp1 pload2] [dict get $tb pload2]
     spine 85.3 [dict get $tp2 ptail] [dict get $tb ptail]
     spine 85.95 [dict get $tx flagp] [dict get $tp2 flagp] 65.0
-    spine 86.6 16.05 22.0 [dict get $tx nsense] 30.0
+    spine 86.6 22.0 27.3 [dict get $tx nsense] 30.0
     spine 87.25 19.65 [dict get $tx flagn] 33.5
     spine 87.9 70.0 [dict get $tp2 psense] [dict get $tsp psense]
 

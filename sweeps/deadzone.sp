@@ -20,8 +20,8 @@ cbias ibias 0 1p
 vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})
 rspeed speed_drive speed 1k
 
-* away from the level and back by 10, 12, ... 36 mV, one dwell each
-.param s1=10m s2=12m s3=14m s4=16m s5=18m s6=20m s7=22m s8=24m s9=26m s10=28m s11=30m s12=32m s13=34m s14=36m
+* away from the level and back by 10, 14, ... 62 mV, one dwell each
+.param s1=10m s2=14m s3=18m s4=22m s5=26m s6=30m s7=34m s8=38m s9=42m s10=46m s11=50m s12=54m s13=58m s14=62m
 vdrive drive 0 pwl(0 {base}
 + {rest + 0*dwell} {base} {rest + 0*dwell + 10n} {base + direction*s1}
 + {rest + 1*dwell} {base + direction*s1} {rest + 1*dwell + 10n} {base}

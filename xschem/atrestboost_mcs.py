@@ -11,7 +11,8 @@ U = dict(w='10u', l='8u')         # selector mirror, unit
 K = dict(w='14u', l='8u')         # comparator source, 7 units of 2 um to the loads' 5
 KN = dict(w='14u', l='8u')        # 7 units of 2 um to the loads' 5
 HOLD = dict(w='0.5u', l='16u')    # hold-off, 1/32 of Is
-BLEED = dict(w='0.75u', l='4u')   # a quarter of the tail, so a starved branch recovers in microseconds
+BLEEDN = dict(w='2.25u', l='8u')  # 3/8 of the tail, so a starved branch recovers in microseconds
+BLEEDP = dict(w='4.5u', l='8u')   # 3/8 of the tail
 PULL = dict(w='4u', l='0.5u')       # flag pull-up
 PULLN = dict(w='2u', l='0.5u')      # flag pull-down
 
@@ -37,9 +38,9 @@ rows = [
      n('M14', 'ncopy2', 'ncopy2', 'vss', U, 'branch 2 copy diode'),
      n('M15', 'ncmp1', 'ncopy2', 'vss', U, 'branch 2 to comparator 1'),
      n('M16', 'ncmp2', 'ncopy1', 'vss', U, 'branch 1 to comparator 2'),
-     n('M41', 'nload1', 'nsense', 'vss', BLEED, 'bleed, keeps a starved branch on'),
+     n('M41', 'nload1', 'nsense', 'vss', BLEEDN, 'bleed, 18 um2 against a false flag'),
      n('M19', 'flagn', 'nsense', 'vss', dict(w='2u', l='4u'), 'flag off, 1 x Is only while on'),
-     n('M42', 'nload2', 'nsense', 'vss', BLEED, 'bleed, keeps a starved branch on')],
+     n('M42', 'nload2', 'nsense', 'vss', BLEEDN, 'bleed, 18 um2 against a false flag')],
     # pmos pair, loads and copies
     [p('M21', 'pload1', 'sensep', 'ptail', SP, '80 um2 for sense offset'),
      p('M22', 'pload2', 'sensen', 'ptail', SP, '80 um2 for sense offset'),
@@ -48,9 +49,9 @@ rows = [
      p('M34', 'pcopy2', 'pcopy2', 'vdd', U, 'branch 2 copy diode'),
      p('M35', 'pcmp1', 'pcopy2', 'vdd', U, 'branch 2 to comparator 1'),
      p('M36', 'pcmp2', 'pcopy1', 'vdd', U, 'branch 1 to comparator 2'),
-     p('M43', 'pload1', 'psense', 'vdd', BLEED, 'bleed, keeps a starved branch on'),
+     p('M43', 'pload1', 'psense', 'vdd', BLEEDP, 'bleed, 36 um2 against a false flag'),
      p('M37', 'flagp', 'psense', 'vdd', dict(w='4u', l='4u'), 'flag off, 1 x Is only while on'),
-     p('M44', 'pload2', 'psense', 'vdd', BLEED, 'bleed, keeps a starved branch on')],
+     p('M44', 'pload2', 'psense', 'vdd', BLEEDP, 'bleed, 36 um2 against a false flag')],
     [n('M25', 'pload1', 'pload1', 'vss', U, 'branch 1 load, 80 um2 min'),
      n('M26', 'pcmp1', 'pload1', 'vss', KN, 'ratio sets dead zone'),
      n('M27', 'pcopy1', 'pload1', 'vss', U, 'branch 1 copy'),
@@ -62,8 +63,8 @@ rows = [
      n('M39', 'flagp', 'pcmp1', 'vss', PULLN, 'flag on, trips near vt'),
      n('M40', 'flagp', 'pcmp2', 'vss', PULLN, 'flag on, trips near vt')],
 ]
-notes = [(0, -120, 'nmos pair selector: flagn high when the smaller branch is under 0.38 of the sum'),
-         (0, 320, 'pmos pair selector: flagp low when the smaller branch is under 0.38 of the sum')]
+notes = [(0, -120, 'nmos pair selector: flagn high when the smaller branch is under 0.35 of the sum'),
+         (0, 320, 'pmos pair selector: flagp low when the smaller branch is under 0.35 of the sum')]
 
 here = os.path.dirname(os.path.abspath(__file__))
 write_sch(os.path.join(here, 'atrestboost_mcs.sch'), ports, rows, notes, 'atrestboost_mcs.py')

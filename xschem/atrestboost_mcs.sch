@@ -115,24 +115,24 @@ C {lab_pin.sym} 2140 220 0 0 {name=l66 lab=ncopy1}
 C {lab_pin.sym} 2180 250 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 2180 220 0 1 {name=l68 lab=vss}
 T {branch 1 to comparator 2} 2100 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 220 0 0 {name=M41 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 220 0 0 {name=M41 l=8u w=2.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 190 0 1 {name=l69 lab=nload1}
 C {lab_pin.sym} 2500 220 0 0 {name=l70 lab=nsense}
 C {lab_pin.sym} 2540 250 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2540 220 0 1 {name=l72 lab=vss}
-T {bleed, keeps a starved branch on} 2460 270 0 0 0.2 0.2 {}
+T {bleed, 18 um2 against a false flag} 2460 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 220 0 0 {name=M19 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 190 0 1 {name=l73 lab=flagn}
 C {lab_pin.sym} 2860 220 0 0 {name=l74 lab=nsense}
 C {lab_pin.sym} 2900 250 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 2900 220 0 1 {name=l76 lab=vss}
 T {flag off, 1 x Is only while on} 2820 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3240 220 0 0 {name=M42 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 220 0 0 {name=M42 l=8u w=2.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3260 190 0 1 {name=l77 lab=nload2}
 C {lab_pin.sym} 3220 220 0 0 {name=l78 lab=nsense}
 C {lab_pin.sym} 3260 250 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 3260 220 0 1 {name=l80 lab=vss}
-T {bleed, keeps a starved branch on} 3180 270 0 0 0.2 0.2 {}
+T {bleed, 18 um2 against a false flag} 3180 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M21 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l81 lab=pload1}
 C {lab_pin.sym} -20 440 0 0 {name=l82 lab=sensep}
@@ -175,24 +175,24 @@ C {lab_pin.sym} 2140 440 0 0 {name=l106 lab=pcopy1}
 C {lab_pin.sym} 2180 410 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2180 440 0 1 {name=l108 lab=vdd}
 T {branch 1 to comparator 2} 2100 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 440 0 0 {name=M43 l=4u w=0.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 440 0 0 {name=M43 l=8u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 470 0 1 {name=l109 lab=pload1}
 C {lab_pin.sym} 2500 440 0 0 {name=l110 lab=psense}
 C {lab_pin.sym} 2540 410 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 2540 440 0 1 {name=l112 lab=vdd}
-T {bleed, keeps a starved branch on} 2460 490 0 0 0.2 0.2 {}
+T {bleed, 36 um2 against a false flag} 2460 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 440 0 0 {name=M37 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 470 0 1 {name=l113 lab=flagp}
 C {lab_pin.sym} 2860 440 0 0 {name=l114 lab=psense}
 C {lab_pin.sym} 2900 410 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 2900 440 0 1 {name=l116 lab=vdd}
 T {flag off, 1 x Is only while on} 2820 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3240 440 0 0 {name=M44 l=4u w=0.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 440 0 0 {name=M44 l=8u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3260 470 0 1 {name=l117 lab=pload2}
 C {lab_pin.sym} 3220 440 0 0 {name=l118 lab=psense}
 C {lab_pin.sym} 3260 410 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 3260 440 0 1 {name=l120 lab=vdd}
-T {bleed, keeps a starved branch on} 3180 490 0 0 0.2 0.2 {}
+T {bleed, 36 um2 against a false flag} 3180 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M25 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l121 lab=pload1}
 C {lab_pin.sym} -20 660 0 0 {name=l122 lab=pload1}
@@ -253,5 +253,5 @@ C {lab_pin.sym} 3220 660 0 0 {name=l158 lab=pcmp2}
 C {lab_pin.sym} 3260 690 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 3260 660 0 1 {name=l160 lab=vss}
 T {flag on, trips near vt} 3180 710 0 0 0.2 0.2 {}
-T {nmos pair selector: flagn high when the smaller branch is under 0.38 of the sum} 0 -120 0 0 0.3 0.3 {}
-T {pmos pair selector: flagp low when the smaller branch is under 0.38 of the sum} 0 320 0 0 0.3 0.3 {}
+T {nmos pair selector: flagn high when the smaller branch is under 0.35 of the sum} 0 -120 0 0 0.3 0.3 {}
+T {pmos pair selector: flagp low when the smaller branch is under 0.35 of the sum} 0 320 0 0 0.3 0.3 {}
