@@ -34,7 +34,7 @@ rsource drive inp 1k
 xdut vdd 0 inp out out ibias speed atrestboost
 cload out 0 100p
 
-.tran 10n {rest + 10*dwell} 0 {dwell/500}
+.tran 10n {rest + 10*dwell} 0 {dwell/250}
 
 .control
 set num_threads=1

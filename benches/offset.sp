@@ -23,7 +23,7 @@ rsource drive inp 1k
 xdut vdd 0 inp out out ibias speed atrestboost
 cload out 0 100p
 
-.tran 0.2u {stop} 0 0.2u
+.tran 1u {stop} 0 1u
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ settling over a duty-cycled sequence of steps and output kicks
 .param t29={t28 + dwell} t30={t29 + 2*dwell} t31={t30 + dwell} t32={t31 + dwell}
 .param t33={t32 + dwell} t34={t33 + dwell} t35={t34 + dwell} t36={t35 + dwell}
 .param t37={t36 + 2*dwell} t38={t37 + dwell} stop={t38 + dwell}
-.param maxstep={dwell/1000}
+.param maxstep={dwell/500}
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice

@@ -1,31 +1,39 @@
 # atrestboost
 
-atrestboost is a rail-to-rail class-AB unity-gain buffer macro for IHP SG13G2. It idles at about
-4.2 uA (13.8 uW at tt in the quiescent bench, schematic) and raises its own bias for the length of a large input step, so a 100 pF tuning or bias
-line of a duty-cycled radio synthesizer is back within 2 mV soon after each wake-up. A
-complementary-input folded-cascode transconductor drives a Monticelli floating class-AB output
-stage with Miller compensation. Two small sense pairs with their own unboosted tails feed a
-rail-to-rail minimum-current selector (MCS), and a floating current summation (FCS) injects a
-decaying current spike into the bias network while the input is out of balance. The technique
-follows Far, "Class AB Amplifier With Noise Reduction, Speed Boost, Gain Enhancement, and Ultra
-Low Power", sections on the minimum-current selector and the floating current summation.
+atrestboost is a rail-to-rail class-AB unity-gain buffer macro for IHP SG13G2. At rest in the
+low-power range it draws about 4.8 uA from 3.3 V, its 250 nA bias current included, and it
+raises its own bias for the length of a large input step, so a 100 pF tuning or bias line of a
+duty-cycled radio synthesizer is back within 2 mV soon after each wake-up. A complementary-input
+folded-cascode transconductor drives a Monticelli floating class-AB output stage with Miller
+compensation. Two small sense pairs with their own unboosted tails feed a rail-to-rail
+minimum-current selector (MCS), and a floating current summation (FCS) injects a decaying
+current spike into the bias network while the input is out of balance. The technique follows
+Far, "Class AB Amplifier With Noise Reduction, Speed Boost, Gain Enhancement, and Ultra Low
+Power", sections on the minimum-current selector and the floating current summation.
 
 ```
               ibias   speed
                 |       |
           +-----v-------v-----+  nb pb ncas pcas      +--------------------+
-          |                   |---------------------->|   atrestboost_gm   |<-- inp
-   +----->| atrestboost_bias  |                       |   input pairs,     |<-- inn
-   |      |                   |  nab pab              |   folded cascode   |
+          | atrestboost_bias  |---------------------->|   atrestboost_gm   |<-- inp
+   +----->| bias present,     |                       |   input pairs,     |<-- inn
+   |      | range ramp        |  nab pab unbiased     |   folded cascode   |
    |      +-------------------+--------------------+  +---------+----------+
    | boost        | nsense psense                  |         gp |  gn
    |              v                                |  +---------v----------+
 +--+--------------+-+  flagp  +-----------------+  +-->| atrestboost_output |--> out
-|  atrestboost_fcs  |<--------| atrestboost_mcs |     |  class-AB, Miller  |
-| attack and decay  |  flagn  | sense pairs     |     +--------------------+
+|  atrestboost_fcs  |<--------| atrestboost_mcs |     | class-AB, Miller,  |
+| attack and decay  |  flagn  | sense pairs     |     | gate clamps        |
 +-------------------+<--------| and selectors   |<-- sensep, sensen
                               +-----------------+
 ```
+
+atrestboost_bias turns ibias into the bias lines of both ranges. It senses whether ibias is
+present: until it is, the line unbiased holds the boost off and clamps both output gates and
+both class-AB gate lines off, so the macro draws no crowbar current in either order of supply
+and bias. A change of the speed pin moves the range lines over a short ramp, so a speed change at
+rest leaves the output within 2 mV. Each sense branch of atrestboost_mcs carries a standing
+bleed, so a sense pair that starves near a rail still releases its flag once the loop settles.
 
 ## Pins
 
@@ -36,47 +44,91 @@ Low Power", sections on the minimum-current selector and the floating current su
 | inp | input | non-inverting input, rail to rail |
 | inn | input | inverting input, tied to out in the follower |
 | out | output | class-AB output, 10 to 200 pF |
-| ibias | input | 250 nA into an NMOS diode, sourced from vdd |
+| ibias | input | 250 nA into an NMOS diode, sourced from vdd; the output is held off while it is absent |
 | speed | input | low for the low-power range, high for the fast range, must be driven |
 
+## Cells and layout
+
 The five leaf cells are xschem schematics in xschem/ (atrestboost_mcs and atrestboost_fcs are
-typed out by the Python scripts beside them). spice/atrestboost_core.spice holds the leaves with
-estimated wire loads and brings the sense inputs out as pins; spice/atrestboost.spice ties them
-to inp and inn.
+typed out by the Python scripts beside them). spice/atrestboost_core.spice joins them and brings
+the sense inputs out as pins; spice/atrestboost.spice ties them to inp and inn.
 
-## Results at tt
+The core is drawn in Magic by layout/atrestboost_core.tcl, which sources one script a leaf
+(layout/atrestboost_bias.tcl and the others) and places them at explicit coordinates, with the
+kit's device generators and no router. It measures 282 x 283.5 um (79947 um2). `make layout`
+writes build/layout/atrestboost_core.gds and the schematic netlist that LVS compares with it;
+layout/rules.drc is the project's own KLayout check of latch-up tie distance (LU.b) and
+wide-metal spacing, and `make picture` draws doc/img/layout.png.
 
-All figures come from the schematic (the leaf netlists with estimated wire loads), as printed
-by `signoff run signoff/atrestboost.toml` with its benches in benches/. The worst corner column
-covers tt, ss_cold, ss_hot, ff_cold and ff_hot where the row is run at every corner.
+![drawn core](doc/img/layout.png)
+
+## Results
+
+Every figure below comes from one `signoff run signoff/atrestboost.toml`, the one that .ci/run
+makes on a clean clone of this revision, on the extracted core (the drawn layout with its
+wiring capacitance) at the locked corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The
+worst-corner column gives the worst figure over the corners at which the row is run, and the
+corner that gave it. Offset and rest power are drawn from 30 mismatch samples at tt.
 
 | Row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
 |---|---|---|---|---|
-| quiescent power, ibias included (quiescent) | at most 30 uW | 13.8 uW | | tt only |
-| 1.0 V step settling to 2 mV, rise (settle) | at most 40 / 10 us | 8.4 us | 2.5 us | 10.4 / 3.1 us, ss_hot |
-| 1.0 V step settling to 2 mV, fall (settle) | at most 40 / 10 us | 8.3 us | 2.4 us | 9.9 / 2.9 us, ss_hot |
-| open-loop DC gain (gain) | at least 85 dB | 113 dB | 123 dB | 106 dB, ss_hot |
-| phase margin, boost idle, 10 to 200 pF (stability) | at least 55 deg | 70.6 deg | 75.6 deg | 68.8 deg, ff_hot |
-| phase margin, boost held, 10 to 200 pF (stability_boost) | at least 45 deg | 70.3 deg | 79.3 deg | 66.9 deg, ff_hot |
-| output noise, 10 Hz to 1 MHz (noise) | at most 100 uVrms | 48.4 uVrms | 47.7 uVrms | 55.6 uVrms, ff_hot |
-| offset sigma, 30 samples, 0.3 / 1.65 / 3.0 V (offset) | at most 3 mV | 1.86 / 1.04 / 1.54 mV | 1.89 / 1.02 / 1.49 mV | tt only |
-| rest power of every offset sample (offset) | at most 30 uW | 17.0 uW | | tt only |
-| wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 25.6 us | 6.8 us | 31.6 us ss_hot / 7.4 us ss_cold |
-| staircase error (function) | at most 5 mV | 0.61 mV | 0.03 mV | 0.61 mV, tt |
-| start-up to 2 mV (startup) | at most 100 us | 17.4 us | 10.5 us | 18.8 us, ss_hot |
-| swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.7 / 2.2 mV | | 3.4 / 2.9 mV, ss_hot |
-| low-power quiescent power (quiescent, stretch) | at most 15 uW | 13.8 uW | | tt only |
+| quiescent power, ibias included (quiescent) | at most 30 uW | 15.9 uW | | tt only |
+| 1.0 V step settling to 2 mV, rise (settle) | at most 40 / 10 us | 8.40 us | 2.58 us | 10.3 us ss_hot / 3.24 us ss_cold |
+| 1.0 V step settling to 2 mV, fall (settle) | at most 40 / 10 us | 8.06 us | 2.52 us | 9.81 / 3.00 us, ss_hot |
+| open-loop DC gain (gain) | at least 85 dB | 116.9 dB | 122.4 dB | 108.8 / 119.9 dB, ss_hot |
+| phase margin, boost idle, 10 to 200 pF (stability) | at least 55 deg | 71.4 deg | 76.1 deg | 67.2 deg ss_hot / 73.9 deg ff_hot |
+| phase margin, boost held, 10 to 200 pF (stability_boost) | at least 45 deg | 71.4 deg | 80.1 deg | 68.0 / 74.5 deg, ff_hot |
+| output noise, 10 Hz to 1 MHz (noise) | at most 100 uVrms | 48.6 uVrms | 47.6 uVrms | 55.7 / 54.9 uVrms, ff_hot |
+| offset sigma, 0.3 / 1.65 / 3.0 V (offset) | at most 3 mV | 2.56 / 1.19 / 1.71 mV | 2.54 / 1.13 / 1.59 mV | tt only |
+| wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 32.0 us | 6.85 us | tt only |
+| staircase error (function) | at most 5 mV | 0.093 mV | 0.041 mV | 0.133 mV ss_cold / 0.053 mV ss_hot |
+| start-up to 2 mV (startup) | at most 100 us | 20.4 us | 19.8 us | 23.5 / 23.3 us, ss_cold |
+| swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.35 / 1.68 mV | | 3.06 / 2.26 mV, ss_hot |
+| quiescent power (quiescent, stretch) | at most 15 uW | missed: 15.9 uW | | tt only |
 
-The model rows (the real-number model's fast-range settling against the transistors) are not
-built yet and stand in signoff/pending with the layout and the other parts that come later.
+The project's own rows hold the repairs of the design review and the margins of the plan.
+
+| Own row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
+|---|---|---|---|---|
+| rest power of every sample at 0.3, 0.45, 1.65, 2.75 and 3.0 V (offset) | at most 30 uW | 18.8 uW | | tt only |
+| wake-up sequence at every corner (wakeup) | at most 40 / 10 us | 32.0 us | 6.85 us | missed: 40.6 us ss_hot / 7.98 us ss_hot |
+| phase margin at 200 pF, boost idle (stability) | at least 62 deg | 71.4 deg | 76.1 deg | 67.2 deg ss_hot / 73.9 deg ff_hot |
+| phase margin at 200 pF, boost held (stability_boost) | at least 52 deg | 71.4 deg | 80.1 deg | 68.0 / 74.5 deg, ff_hot |
+| fold margin, boost held (stability_boost) | at least 100 mV | 247 mV | 273 mV | 209 / 114 mV, ff_hot |
+| fold margin, boost idle (stability) | at least 100 mV | 131 mV | 194 mV | 103 / 166 mV, ss_cold |
+| 1.0 V step with 100 kOhm to mid-supply, rise (settle) | at most 40 / 10 us | 8.59 us | 2.59 us | 10.6 / 3.25 us, ss_hot |
+| 1.0 V step with 100 kOhm to mid-supply, fall (settle) | at most 40 / 10 us | 8.42 us | 2.56 us | 10.5 / 3.06 us, ss_hot |
+| speed change at rest, to fast / to low power (toggle) | at most 2 mV | 1.50 / 0.82 mV | | missed: 2.15 mV / 1.36 mV, ss_hot |
+| boost release after settling (release) | at most 160 / 30 us | 128.1 us | 21.8 us | 140.5 / 26.9 us, ff_hot |
+| release at a rail over that at mid-supply (release) | at most 1.2 | 1.05 | 1.08 | 1.17 / 1.18, ff_cold |
+| supply current without ibias (bias_order) | at most 1 uA | 0.016 uA | 0.017 uA | 0.020 uA ff_hot / ss_hot |
+| settling after a late ibias (bias_order) | at most 100 us | 22.1 us | 20.8 us | 23.4 us ss_hot / 23.1 us ss_cold |
+| settling after a late supply (bias_order) | at most 100 us | 12.7 us | 12.6 us | 14.3 / 13.9 us, ss_hot |
+
+The two misses and every part not yet built stand in signoff/pending with their reasons: the
+real-number model and its rows model_rise and model_fall, the datasheet, the larger summing
+mirrors of the plan, the 300-sample mismatch run and the crossings. The drawn core alone passes
+`signoff run signoff/atrestboost_core.toml` (DRC with the kit's KLayout deck, LVS, extraction
+and its supply current at rest at tt, ss_hot and ff_cold).
 
 ## Use
 
-    make            # leaf netlists from xschem, then the wake-up sequence at tt
+    make            # leaf netlists and the drawn core, then the wake-up sequence at tt
     make test       # own tests, then signoff run on each configuration
+    make layout     # the core in Magic, build/layout/atrestboost_core.gds
+    make rules      # the project's own KLayout check of the drawn core
+    make deadzone   # sweeps outside sign-off, recorded in doc/corners.rst
+    make handover
+    make crossings
+    make mismatch
 
-`make test` ends with one line 'N passed, N failed'. It needs ngspice 45, xschem, Tcl 8.6 with
-tcltest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command, which
-judges every bench against signoff/atrestboost.limits.toml. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending with its reason, which .ci/run prints.
+`make test` ends with one line 'N passed, N failed'. It needs ngspice 45, xschem, Magic,
+KLayout, Tcl 8.6 with tcltest, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
+`signoff`, the project's sign-off command, which judges every bench against
+signoff/atrestboost.limits.toml and the drawn core against signoff/atrestboost_core.toml. Only
+a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending with its reason, which .ci/run prints.
+
+doc/design_review.rst keeps the review findings with the test or run that covers each,
+doc/failures.rst the design failures with their causes and fixes, and doc/corners.rst the
+sweeps, crossings and mismatch runs outside sign-off.
