@@ -91,10 +91,10 @@ ranges allow: ss_cold_high (ss, 3.6 V, -40 C, wcs passives), ff_hot_low (ff, 3.0
 ff_cold_wcs (ff, 3.6 V, -40 C, with wcs passives against the fast MOS), ss_hot_bcs (ss, 3.0 V,
 85 C, with bcs passives against the slow MOS) and ss_hot_high_bcs (ss, 3.6 V, 85 C, bcs), the
 case in which the AC benches once printed figures from a false operating point. The corners are
-in sweeps/crossings.toml and the jobs in sweeps/crossings.jobs. The first pass ran 27 of the
-50 jobs, with the AC operating point then powered up over 10 us, and was stopped to leave the
-machine to the sign-off run; the gain and stability benches at ss_hot_high_bcs ran afterwards
-with the present 30 us power-up. Misses are marked.
+in sweeps/crossings.toml and the 50 jobs in sweeps/crossings.jobs. All 50 ran on the present
+core (`JOBS=8 make crossings`, 13 minutes on 8 cores). The dead-zone edge at ss_hot and
+ff_cold is in the table above, and the boosted stability bench at ff_cold, fast range, 200 pF,
+is part of the sign-off run. Misses are marked, with the low-power figure first.
 
 .. list-table::
    :header-rows: 1
@@ -104,83 +104,138 @@ with the present 30 us power-up. Misses are marked.
      - ff_hot_low
      - ff_cold_wcs
      - ss_hot_bcs
-   * - settle, low power / fast (us)
-     - 8.70 / 2.77
+     - ss_hot_high_bcs
+   * - settle, 1 V step, slower edge (us)
+     - 8.71 / 2.77
      - 7.90 / 2.41
-     - 8.05 / 2.62
-     - 8.64 / 2.56
-   * - gain, low power / fast (dB)
+     - 8.06 / 2.62
+     - 8.59 / 2.56
+     - 8.49 / 2.30
+   * - settle with 100 kOhm to mid-supply, slower edge (us)
+     - 8.87 / 2.78
+     - 8.07 / 2.43
+     - 8.23 / 2.63
+     - 8.99 / 2.58
+     - 8.72 / 2.34
+   * - gain (dB)
      - 116.4 / 121.1
      - 116.6 / 123.0
      - 125.3 / 124.3
-     - 108.7 / 119.9
-   * - phase margin at 200 pF, idle, low power / fast (deg)
-     - 74.5 / 79.1
-     - 68.6 / 73.6
-     - 79.1 / no figure: operating point not found
+     - 108.8 / 119.9
+     - 109.2 / 120.3
+   * - phase margin at 200 pF, idle (deg)
+     - no figure: the transient operating point stopped with a time step too small / 79.1
+     - 68.6 / 73.5
+     - 79.1 / 81.6
      - 63.1 / 71.1
-   * - phase margin at 200 pF, boost held, low power / fast (deg)
+     - 64.1 / 71.5
+   * - phase margin at 200 pF, boost held (deg)
      - 76.5 / 89.9
      - 67.5 / 72.9
-     - 79.8 / no figure: operating point not found
+     - 79.8 / 94.1
      - 64.5 / 70.9
-   * - fold margin at idle, low power (mV)
-     - 103.0
-     - 151.3
-     - 106.4
-     - 130.7
-   * - noise, low power / fast (uVrms)
+     - 65.1 / 72.5
+   * - fold margin, idle / boost held, low power (mV)
+     - no figure / 220.7
+     - 151.4 / 210.0
+     - 106.4 / 238.0
+     - 130.8 / 252.9
+     - 130.6 / 257.7
+   * - noise (uVrms)
      - 40.7 / 39.6
      - 56.0 / 55.2
      - 40.3 / 38.7
      - 56.9 / 56.2
-   * - start-up, low power / fast (us)
-     - 21.6 / 21.4
-     - 14.6 / 14.2
-     - 19.2 / 18.9
-     - 15.7 / 15.7
+     - 56.5 / 55.9
+   * - start-up (us)
+     - 23.5 / 23.3
+     - 16.4 / 15.3
+     - 20.9 / 20.4
+     - 17.5 / 17.7
+     - 20.2 / 19.0
    * - swing into 100 kOhm, low / high (mV)
-     - 1.9 / 1.7
-     - 2.4 / 1.7
-     - 1.7 / 1.3
-     - 2.6 / 2.0
-   * - supply without ibias, low power (uA)
-     - 0.006
-     - 0.017
-     - 0.015
-     - 0.019
-   * - settling after a late ibias, low power (us)
-     - 20.5
-     - 18.8
-     - 18.5
-     - 20.9
-   * - toggle, to fast / to low power (mV)
+     - 2.07 / 1.66
+     - 2.53 / 1.70
+     - 1.85 / 1.36
+     - 2.80 / 2.06
+     - 2.97 / 2.20
+   * - supply without ibias (uA)
+     - 0.005 / 0.005
+     - 0.018 / 0.019
+     - 0.015 / 0.015
+     - 0.019 / 0.020
+     - 0.017 / 0.018
+   * - settling after a late ibias (us)
+     - 22.4 / 22.2
+     - 20.0 / 16.7
+     - 19.9 / 19.6
+     - 22.4 / 20.5
+     - 22.8 / 19.9
+   * - speed change, to fast / to low power (mV)
      - 0.99 / 0.47
      - 1.82 / 1.04
      - 0.67 / 0.31
      - missed: 2.38 / 1.48
-   * - release, low power / fast (us)
-     - 132.7 / 25.5
-     - 141.4 / missed: 30.9
-     - 134.7 / 26.9
-     - not run
-   * - release at a rail over mid-supply, low power / fast
-     - missed: 1.29 / 1.40
-     - 0.98 / missed: 1.26
-     - missed: 1.26 / 1.46
-     - not run
+     - missed: 2.31 / 1.42
+   * - release after settling (us)
+     - 100.4 / 18.6
+     - 141.4 / 24.7
+     - 117.0 / 19.9
+     - 137.0 / 23.3
+     - 139.6 / 25.7
+   * - release at a rail over mid-supply
+     - 1.05 / 1.09
+     - 0.98 / 1.06
+     - 1.18 / 1.15
+     - 1.01 / 1.02
+     - 0.98 / 1.06
 
-The misses stand in signoff/pending under crossings. Near a rail at the high-supply and
-fast-cold crossings the starved sense pair still releases 26 to 46 percent later than the loop
-at mid-supply, and the speed change at ss_hot with bcs passives moves the output by 2.38 mV.
-
-At ss_hot_high_bcs, the case of the false operating point, every AC run passed its
-operating-point check: gain 109.2 dB (low power) and 120.3 dB (fast), phase margin at 200 pF
-64.1 and 71.5 deg idle, 65.1 and 72.5 deg with the boost held, and an idle fold margin of
-130.6 mV in low power (`tclsh sweeps/run.tcl` on those three jobs of sweeps/crossings.jobs).
+Two results stand in signoff/pending under crossings. The speed change to the fast range moves
+the output by 2.38 and 2.31 mV at the slow-hot crossings, for the reason that makes it miss at
+ss_hot (doc/failures.rst). The low-power stability bench at ss_cold_high gave no figure, because
+its 600 us transient operating point stopped with a time step too small, so its phase margin and
+idle fold margin there are unknown; the boosted bench at the same crossing ran through. Every
+other figure holds its row.
 
 Mismatch
 --------
 
-`make mismatch` runs the offset bench with 300 samples on the schematic, for the offset row and
-the rest-power row. It has not been run yet; the sign-off run holds both rows at 30 samples.
+`make mismatch` runs the offset bench with 300 samples at tt on the schematic, the five leaf
+netlists and the core without wiring, for the offset row and the rest-power row (`signoff sim
+signoff/atrestboost.toml offset --samples 300 --schematic`, 33 minutes on 8 cores). Every one
+of the 2400 runs gave its figures. The offset row holds at every level, with 2.39 mV at 0.3 V in
+the fast range against 3 mV, and no sample rested above 21.13 uW against 30 uW, so none held a
+flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input level
+     - Offset sigma, low power / fast
+     - Worst offset sample
+     - Rest power, low power, sigma and worst
+   * - 0.3 V
+     - 2.38 / 2.39 mV
+     - 7.25 mV (sample 202, low power)
+     - 1.80 uW, 19.68 uW
+   * - 0.45 V
+     - 1.59 mV / not run
+     - 4.60 mV
+     - 1.91 uW, 20.77 uW
+   * - 1.65 V
+     - 1.30 / 1.25 mV
+     - 3.57 mV
+     - 1.88 uW, 21.13 uW (sample 204)
+   * - 2.75 V
+     - 1.51 mV / not run
+     - 4.36 mV
+     - 1.72 uW, 19.77 uW
+   * - 3.0 V
+     - 1.89 / 1.77 mV
+     - 5.43 mV
+     - 1.64 uW, 18.86 uW
+
+The fast-range rest power (114 to 210 uW) is printed but judged by no row, because the
+specification's power limit is the low-power range's. At 0.3 V the offset sigma keeps 0.6 mV of
+margin; the larger summing mirrors of the plan (signoff/pending, fold_mirror_area) would widen it.
+The sign-off run itself draws 30 samples on the extracted core, where 0.3 V gives 2.56 mV.

@@ -53,8 +53,8 @@ the first cut's findings are listed there with the locked ones.
        selector mirrors are 80 um2, the bleeds 18 um2 (NMOS) and 36 um2 (PMOS).
      - power_lp over the slow input ramp of the quiescent bench; the project's own row
        rest_power_lp over 30 offset samples at 0.3 V, mid-supply, 3.0 V and the two hand-over
-       levels of the input pairs; `make mismatch` at 300 samples, not run yet and listed in
-       signoff/pending.
+       levels of the input pairs; `make mismatch` at 300 samples, at most 21.13 uW
+       (doc/corners.rst).
    * - R4
      - The dead zone is proportional to absolute temperature, so a step at its edge settles
        unboosted in 43 to 48 us at ss_hot, and the zone is 3.2 offset sigmas wide at -40 C.
@@ -164,15 +164,16 @@ the first cut's findings are listed there with the locked ones.
      - Not taken. The NMOS mirror at four times the area slowed the summing node and moved the
        output by 10 mV on a speed change; the PMOS mirror at four times the area left the AC
        benches without an operating point. Both stay as they were; the offset row holds.
-     - offset at 30 samples in the sign-off run; listed in signoff/pending as
-       fold_mirror_area.
+     - offset at 30 samples in the sign-off run and at 300 samples in `make mismatch`
+       (2.39 mV at 0.3 V); listed in signoff/pending as fold_mirror_area.
    * - R14
      - The class-AB reference device Mrefn1 (0.85 um2) spreads the rest power by 1.1 to
        1.7 uW sigma.
      - low
      - Mrefn1 5.2/1.5 um and Mrefp1 11.2/0.7 um, 8 um2 each, with their W/L kept, so the
        output idle current stays near its old value.
-     - rest_power_lp over the 30 samples of the sign-off run.
+     - rest_power_lp over the 30 samples of the sign-off run; `make mismatch` gives a sigma
+       of 1.64 to 1.91 uW over 300 samples.
    * - R15
      - The Miller capacitors have their bottom plates on gp and gn.
      - low

@@ -251,6 +251,17 @@ a whole run with 100 nF still lost three fast-range runs at ff_cold (stability a
 stability_boost at 200 pF), which 300 nF ran through. The supply resistor drops 7 mV at the
 fast-range rest current and 48 mV with the fast-range boost held.
 
+Operating point lost at ss_cold_high, still open
+-------------------------------------------------
+
+On the present core, the low-power stability bench at the ss_cold_high crossing (3.6 V,
+-40 C, wcs passives) stopped its 600 us transient operating point with a time step too small
+at vdd, and its post failed for want of an operating point (`make crossings`). The same bench
+ran through at every locked corner in the sign-off run, in the fast range at that crossing and in
+low power there too (74.5 deg) before the bleeds were enlarged and before the analysis kept its
+own operating point, so which of the two changes brought the failure is not known. No fix is
+made yet, and the case is listed in signoff/pending under crossings.
+
 Time step too small at ibias, again
 -----------------------------------
 

@@ -86,6 +86,10 @@ corner that gave it. Offset and rest power are drawn from 30 mismatch samples at
 | swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.35 / 1.68 mV | | 3.06 / 2.26 mV, ss_hot |
 | quiescent power (quiescent, stretch) | at most 15 uW | missed: 15.9 uW | | tt only |
 
+`make mismatch` draws 300 samples at tt on the schematic, outside sign-off: the offset sigma
+is at most 2.39 mV (0.3 V, fast range) and no sample rests above 21.13 uW in the low-power range
+(doc/corners.rst).
+
 The project's own rows hold the repairs of the design review and the margins of the plan.
 
 | Own row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
@@ -107,7 +111,8 @@ The project's own rows hold the repairs of the design review and the margins of 
 
 The two misses and every part not yet built stand in signoff/pending with their reasons: the
 real-number model and its rows model_rise and model_fall, the datasheet, the larger summing
-mirrors of the plan, the 300-sample mismatch run and the crossings. The drawn core alone passes
+mirrors of the plan, and the two cases that the runs at the supply and passive crossings did not
+hold (doc/corners.rst). The drawn core alone passes
 `signoff run signoff/atrestboost_core.toml` (DRC with the kit's KLayout deck, LVS, extraction
 and its supply current at rest at tt, ss_hot and ff_cold).
 
