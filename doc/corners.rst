@@ -55,8 +55,8 @@ Hand-over of the input pairs
 
 `make handover` ramps the low-power follower's input from 0.3 V to vdd - 0.3 V over 4 ms and
 records the drain current of each tail (sweeps/handover.sp). It ran on the schematic, the five
-leaf netlists with the estimated wire loads that the core had before it was drawn. Each pair hands over where its tail
-falls to half of its mid-supply current.
+leaf netlists with the estimated wire loads that the core had before it was drawn. Each pair
+hands over where its tail falls to half of its mid-supply current.
 
 .. list-table::
    :header-rows: 1

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while the circuit was designed, with its cause and its fix. Every figure here
-comes from the schematic: scratch ngspice runs of the cells that each note names, or the
-project's benches through `signoff sim` at one corner or a whole `signoff run`, as stated.
+comes from the schematic, unless its note says that it comes from the extracted core: scratch
+ngspice runs of the cells that each note names, or the project's benches through `signoff sim`
+at one corner or a whole `signoff run`, as stated.
 
 Left summing cascode in triode, fast range boosted
 --------------------------------------------------
@@ -161,8 +162,9 @@ share, 2.25/8 um (NMOS) and 4.5/8 um (PMOS), drawn above and below the tails. In
 the extracted netlists of the whole run with those sizes, samples 1 and 14 rested at 14.3 and
 17.5 uW. With the new core drawn, `signoff sim` of the release and offset benches gave
 release_rail at most 1.175 (ff_cold, fast), release_fast at most 26.95 us (ff_hot) and every one
-of 30 samples at 0.3 V and 3.0 V at most 18.3 uW. The larger bleed widens the dead zone, which
-`make deadzone` measured again (doc/corners.rst).
+of 30 samples at 0.3 V and 3.0 V at most 18.3 uW. The larger PMOS bleed raises that selector's
+static threshold at mid-supply from 20.9 to 25.9 mV at tt (scratch ramp of the sense inputs on
+the extracted netlists), and `make deadzone` measured the edge again (doc/corners.rst).
 
 Output drift under a DC load while the boost decays
 ---------------------------------------------------
@@ -250,6 +252,18 @@ still failed at tt (noise, low power) and ff_cold (stability, fast); 1 us ran bo
 a whole run with 100 nF still lost three fast-range runs at ff_cold (stability at 47 and 200 pF,
 stability_boost at 200 pF), which 300 nF ran through. The supply resistor drops 7 mV at the
 fast-range rest current and 48 mV with the fast-range boost held.
+
+Dead-zone edge too slow at ss_hot on the extracted core, still open
+-------------------------------------------------------------------
+
+On the schematic the largest unboosted step was 16 to 26 mV and settled within 35.7 us. On the
+extracted core `make deadzone` finds 38 to 54 mV, and at ss_hot the step of 42 mV back to 0.3 V
+stays unboosted and settles in 40.7 us against 40 us. With its steps moved to that edge, the
+wake-up bench gives 40.61 us at ss_hot in the whole run on the extracted core. The wiring
+capacitance of the comparator nodes slows the selector, which flags only after the error has
+lasted, and the larger bleeds above leave the edge where it was (38.64 us at 36 mV with either
+size, scratch runs of the extracted dead-zone deck at ss_hot). The selector is not mended yet,
+and wakeup_lp_corners stands in signoff/pending.
 
 Operating point lost at ss_cold_high, still open
 -------------------------------------------------

@@ -1,15 +1,16 @@
 # atrestboost
 
 atrestboost is a rail-to-rail class-AB unity-gain buffer macro for IHP SG13G2. At rest in the
-low-power range it draws about 4.8 uA from 3.3 V, its 250 nA bias current included, and it
-raises its own bias for the length of a large input step, so a 100 pF tuning or bias line of a
-duty-cycled radio synthesizer is back within 2 mV soon after each wake-up. A complementary-input
-folded-cascode transconductor drives a Monticelli floating class-AB output stage with Miller
-compensation. Two small sense pairs with their own unboosted tails feed a rail-to-rail
-minimum-current selector (MCS), and a floating current summation (FCS) injects a decaying
-current spike into the bias network while the input is out of balance. The technique follows
-Far, "Class AB Amplifier With Noise Reduction, Speed Boost, Gain Enhancement, and Ultra Low
-Power", sections on the minimum-current selector and the floating current summation.
+low-power range it draws about 4.8 uA from 3.3 V, its 250 nA bias current included (15.9 uW in
+the quiescent bench of the sign-off run below, extracted core), and it raises its own bias for
+the length of a large input step, so a 100 pF tuning or bias line of a duty-cycled radio
+synthesizer is back within 2 mV soon after each wake-up. A complementary-input folded-cascode
+transconductor drives a Monticelli floating class-AB output stage with Miller compensation. Two
+small sense pairs with their own unboosted tails feed a rail-to-rail minimum-current selector
+(MCS), and a floating current summation (FCS) injects a decaying current spike into the bias
+network while the input is out of balance. The technique follows Far, "Class AB Amplifier With
+Noise Reduction, Speed Boost, Gain Enhancement, and Ultra Low Power", sections on the
+minimum-current selector and the floating current summation.
 
 ```
               ibias   speed
@@ -55,7 +56,8 @@ the sense inputs out as pins; spice/atrestboost.spice ties them to inp and inn.
 
 The core is drawn in Magic by layout/atrestboost_core.tcl, which sources one script a leaf
 (layout/atrestboost_bias.tcl and the others) and places them at explicit coordinates, with the
-kit's device generators and no router. It measures 282 x 283.5 um (79947 um2). `make layout`
+kit's device generators and no router. It measures 282 x 283.5 um (79947 um2, printed by
+`signoff run signoff/atrestboost_core.toml` from the drawn layout). `make layout`
 writes build/layout/atrestboost_core.gds and the schematic netlist that LVS compares with it;
 layout/rules.drc is the project's own KLayout check of latch-up tie distance (LU.b) and
 wide-metal spacing, and `make picture` draws doc/img/layout.png.
