@@ -7,7 +7,7 @@ supply current while ibias is absent, and settling once it arrives in either ord
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply first, ibias late
 vsupply_late vdd_late 0 pwl(0 0 {ramp} {vdd})

@@ -4,7 +4,7 @@ supply current of the drawn core at rest in the low-power range
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 vsupply vdd 0 pwl(0 0 {powerup} {vdd})
 ibias vdd ibias pwl(0 0 {powerup} 250n)

@@ -4,7 +4,7 @@ open-loop dc gain with the loop closed at dc only
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
@@ -42,7 +42,7 @@ cload out 0 100p
 set num_threads=1
 * the operating point comes from 600 us of transient from zero, because gmin and source
 * stepping fail on the extracted core and can end away from the regulated point
-optran 0 0 0 1u 600u 0
+optran 0 0 0 0.5u 600u 0
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(out) v(xdut.xcore.flagp) v(xdut.xcore.flagn) v(vdd) i(vsupply)

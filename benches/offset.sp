@@ -6,12 +6,14 @@ offset and rest power of the follower at one input level
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
 * the whole macro at full supply and its transient fallback can leave a flag half on
 vsupply vdd 0 pwl(0 0 {powerup} {vdd})
-ibias vdd ibias pwl(0 0 {powerup} 250n)
+* ibias follows the supply, since with both rising together one mismatch sample in 2400 stopped
+* with a time step too small at ibias
+ibias vdd ibias pwl(0 0 {powerup} 0 {2*powerup} 250n)
 * pin and wire capacitance of the bias source
 cbias ibias 0 1p
 vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})

@@ -1,16 +1,17 @@
 boost release after settling on steps to and from each rail
 .param vdd=3.3 speed=0
 .param powerup=10u
-.param rest={speed > 0.5 ? 100u : 400u}
+* the fast range is whole about 150 us after power-up, once its ramp has charged at 25 nA
+.param rest={speed > 0.5 ? 200u : 400u}
 .param dwell={speed > 0.5 ? 50u : 150u}
 .param mid={vdd/2} low=0.3 high={vdd - 0.3}
 .param t1={rest} t2={rest + dwell} t3={rest + 2*dwell} t4={rest + 3*dwell} stop={rest + 4*dwell}
-.param maxstep={dwell/2000}
+.param maxstep={dwell/500}
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
 * the whole macro at full supply

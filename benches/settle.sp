@@ -3,18 +3,19 @@ settle of the follower on a 1.0 V step up and down
 * resistive load to mid-supply beside the 100 pF, open unless a row sets it
 .param rload=1e15
 .param powerup=10u
-* the start-up boost has decayed before the first step, and the first step's before the second
-.param rest={speed > 0.5 ? 100u : 400u}
+* the start-up boost has decayed before the first step, and the first step's before the second;
+* the fast range is whole about 150 us after power-up, once its ramp has charged at 25 nA
+.param rest={speed > 0.5 ? 200u : 400u}
 * a resistive load moves the output while the boost decays, so its window also holds that drift
 * and the return to the final value
 .param window={rload < 1e12 ? (speed > 0.5 ? 100u : 400u) : (speed > 0.5 ? 60u : 300u)}
 .param rise={rest} fall={rest + window} stop={rest + 2*window}
-.param maxstep={window/2000}
+.param maxstep={window/500}
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
 * the whole macro at full supply and its transient fallback can leave a flag half on

@@ -5,7 +5,7 @@ unity-gain loop phase margin with the boost held at its peak
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 * 1 TOhm from every node to ground lets source stepping find the operating point, which
 * gmin stepping and the transient fallback miss on the whole macro
 .options rshunt=1e12
@@ -49,7 +49,7 @@ cload out 0 {cload}
 set num_threads=1
 * the operating point comes from 600 us of transient from zero, because gmin and source
 * stepping fail on the extracted core and can end away from the regulated point
-optran 0 0 0 1u 600u 0
+optran 0 0 0 0.5u 600u 0
 set wr_singlescale
 set wr_vecnames
 save v(inn) v(out) i(vsupply) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgm_bottom_left) v(xdut.xgm_bottom_right) v(xdut.xgm_top_left) v(xdut.xgm_top_right) v(xdut.xgm_mirror_bottom) v(xdut.xgm_mirror_top) v(inp) v(xdut.flagp) v(xdut.flagn)

@@ -5,7 +5,7 @@ start-up of the follower from a supply and bias ramp
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply, bias and speed level rise together
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})

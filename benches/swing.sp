@@ -6,7 +6,7 @@ output swing into 100 kOhm to mid-supply
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
 * the whole macro at full supply and its transient fallback can leave a flag half on

@@ -3,12 +3,12 @@ output excursion at rest for a speed change each way
 .param powerup=10u
 .param rest=400u window=100u
 .param to_fast={rest} to_lowpower={rest + window} stop={rest + 2*window}
-.param maxstep={window/3000}
+.param maxstep={window/1000}
 
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply and bias ramp up from zero, because ngspice finds no operating point of the whole
 * macro at full supply

@@ -2,7 +2,8 @@ settling over a duty-cycled sequence of steps and output kicks
 .param vdd=3.3 speed=0
 .param powerup=10u
 .param dwell={speed > 0.5 ? 40u : 160u}
-.param rest={speed > 0.5 ? 100u : 400u}
+* the fast range is whole about 150 us after power-up, once its ramp has charged at 25 nA
+.param rest={speed > 0.5 ? 200u : 400u}
 .param mid={vdd/2} low=0.3 high={vdd - 0.3}
 .param edge=10n
 
@@ -23,7 +24,7 @@ settling over a duty-cycled sequence of steps and output kicks
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply, bias and speed level ramp up from zero, because ngspice finds no operating point of
 * the whole macro at full supply and its transient fallback can leave a flag half on
@@ -35,9 +36,9 @@ vspeed speed_drive 0 pwl(0 0 {powerup} {speed*vdd})
 rspeed speed_drive speed 1k
 
 * steps 1 to 20 go up and back at mid-supply: 2, 5, 10, 15, 20, 30, 50, 100, 300 mV and 1 V
-* steps 21 to 35 sit at the dead-zone edge, which the deadzone sweep finds between 38 mV (cold)
-* and 54 mV (ss_hot): 46 mV at mid-supply, 42, 46 and 54 mV up from the low rail, 34, 38 and
-* 42 mV down from the high rail
+* steps 21 to 35 sit at the dead-zone edge, which the deadzone sweep finds between 26 mV (cold)
+* and 42 mV (hot): 42 mV at mid-supply, 34, 38 and 42 mV up from the low rail, 26, 30 and
+* 34 mV down from the high rail
 vdrive drive 0 pwl(0 {mid}
 + {t1} {mid} {t1 + edge} {mid + 2m}
 + {t2} {mid + 2m} {t2 + edge} {mid}
@@ -59,21 +60,21 @@ vdrive drive 0 pwl(0 {mid}
 + {t18} {mid + 300m} {t18 + edge} {mid}
 + {t19} {mid} {t19 + edge} {mid + 1}
 + {t20} {mid + 1} {t20 + edge} {mid}
-+ {t21} {mid} {t21 + edge} {mid + 46m}
-+ {t22} {mid + 46m} {t22 + edge} {low}
-+ {t23} {low} {t23 + edge} {low + 42m}
-+ {t24} {low + 42m} {t24 + edge} {low}
-+ {t25} {low} {t25 + edge} {low + 46m}
-+ {t26} {low + 46m} {t26 + edge} {low}
-+ {t27} {low} {t27 + edge} {low + 54m}
-+ {t28} {low + 54m} {t28 + edge} {low}
++ {t21} {mid} {t21 + edge} {mid + 42m}
++ {t22} {mid + 42m} {t22 + edge} {low}
++ {t23} {low} {t23 + edge} {low + 34m}
++ {t24} {low + 34m} {t24 + edge} {low}
++ {t25} {low} {t25 + edge} {low + 38m}
++ {t26} {low + 38m} {t26 + edge} {low}
++ {t27} {low} {t27 + edge} {low + 42m}
++ {t28} {low + 42m} {t28 + edge} {low}
 + {t29} {low} {t29 + edge} {high}
-+ {t30} {high} {t30 + edge} {high - 34m}
-+ {t31} {high - 34m} {t31 + edge} {high}
-+ {t32} {high} {t32 + edge} {high - 38m}
-+ {t33} {high - 38m} {t33 + edge} {high}
-+ {t34} {high} {t34 + edge} {high - 42m}
-+ {t35} {high - 42m} {t35 + edge} {high}
++ {t30} {high} {t30 + edge} {high - 26m}
++ {t31} {high - 26m} {t31 + edge} {high}
++ {t32} {high} {t32 + edge} {high - 30m}
++ {t33} {high - 30m} {t33 + edge} {high}
++ {t34} {high} {t34 + edge} {high - 34m}
++ {t35} {high - 34m} {t35 + edge} {high}
 + {t36} {high} {t36 + edge} {mid})
 rsource drive inp 1k
 

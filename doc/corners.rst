@@ -21,34 +21,39 @@ that stayed unboosted, either way, and the slowest settling to 2 mV among the un
      - mid-supply, up
      - vdd - 0.3 V, down
    * - tt
-     - 46 mV, 32.7 us
-     - 46 mV, 15.0 us
-     - 38 mV, 24.5 us
+     - 38 mV, 30.9 us
+     - 38 mV, 14.1 us
+     - 30 mV, 22.7 us
    * - ss_cold
-     - 42 mV, 30.7 us
-     - 42 mV, 13.7 us
-     - 38 mV, 22.4 us
+     - 30 mV, 27.1 us
+     - 34 mV, 12.6 us
+     - 26 mV, 19.5 us
    * - ss_hot
-     - 54 mV, missed: 40.7 us
-     - 50 mV, 19.1 us
-     - 42 mV, 32.2 us
+     - 42 mV, 39.4 us
+     - 42 mV, 17.8 us
+     - 34 mV, 31.1 us
    * - ff_cold
-     - 38 mV, 22.6 us
-     - 38 mV, 10.0 us
-     - 38 mV, 16.7 us
+     - 30 mV, 20.7 us
+     - 30 mV, 9.1 us
+     - 26 mV, 14.4 us
    * - ff_hot
-     - 54 mV, 21.8 us
-     - 46 mV, 14.2 us
-     - 42 mV, 21.6 us
+     - 42 mV, 21.8 us
+     - 38 mV, 13.7 us
+     - 30 mV, 21.5 us
 
-On the extracted core the edge lies about twice as far out as the first sweep of the schematic
-found (16 to 26 mV), because the wiring capacitance of the comparator nodes slows the selector,
-which acts only after the error has lasted. The steps back towards a rail are the slower ones:
-at ss_hot near 0.3 V the step of 42 mV back to 0.3 V stays unboosted and settles in 40.7 us,
-against the low-power limit of 40 us, while the same step away from the rail settles in
-37.1 us. The wake-up bench steps by 42, 46 and 54 mV up from 0.3 V, 46 mV at mid-supply and 34,
-38 and 42 mV down from vdd - 0.3 V, which covers the edge at every corner and the slowest
-unboosted step at ss_hot.
+The first drawn core put the edge at 38 to 54 mV, about twice as far out as the first sweep of
+the schematic (16 to 26 mV), and at ss_hot the step of 42 mV back to 0.3 V stayed unboosted and
+settled in 40.7 us. The selector's comparator nodes then carried about 165 fF of wiring; with
+its tracks cut to the rows and spans that use them they carry 66 to 88 fF, and the table above
+is the sweep on that core (doc/failures.rst). The steps back towards a rail are the slower ones:
+at ss_hot the step of 38 mV back to 0.3 V settles unboosted in 39.36 us, the slowest of all. A
+sweep at ss_hot from 0.3 V in 1 mV steps from 40 to 53 mV (`signoff sim sweeps/sweeps.toml
+deadzone` with the step sizes set by --at, on the core before the comparator clamps, which leave
+the unboosted steps as they were) put the edge at 44 mV going up, settling in at most 36.4 us,
+and boosted every step back from 40 mV on. The wake-up bench steps by 34, 38 and 42 mV up from
+0.3 V, 42 mV at mid-supply and 26, 30 and 34 mV down from vdd - 0.3 V, which puts a step at the
+edge near both rails at tt, ss_hot and ff_hot and at mid-supply at ss_hot; its worst low-power
+figure over the corners is 39.35 us at ss_hot in the sign-off run.
 
 Hand-over of the input pairs
 ----------------------------
@@ -92,9 +97,14 @@ ff_cold_wcs (ff, 3.6 V, -40 C, with wcs passives against the fast MOS), ss_hot_b
 85 C, with bcs passives against the slow MOS) and ss_hot_high_bcs (ss, 3.6 V, 85 C, bcs), the
 case in which the AC benches once printed figures from a false operating point. The corners are
 in sweeps/crossings.toml and the 50 jobs in sweeps/crossings.jobs. All 50 ran on the present
-core (`JOBS=8 make crossings`, 13 minutes on 8 cores). The dead-zone edge at ss_hot and
-ff_cold is in the table above, and the boosted stability bench at ff_cold, fast range, 200 pF,
-is part of the sign-off run. Misses are marked, with the low-power figure first.
+core (`make crossings`, alongside the dead-zone sweep and the mismatch run on 8 cores). The 20
+gain, stability and noise jobs ran again through sweeps/run.tcl once their operating-point
+transient took steps of 0.5 us, because with 1 us both stability benches at ss_cold_high had
+stopped short (doc/failures.rst); the figures below are from that second run. The release jobs
+exit non-zero because `signoff sim`, told to run both ranges, judges each range's figure against
+both ranges' rows; the table takes each range's figure. The dead-zone edge at ss_hot and ff_cold
+is in the table above, and the boosted stability bench at ff_cold, fast range, 200 pF, is part
+of the sign-off run. Each cell gives the low-power figure first, and every figure holds its row.
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +116,17 @@ is part of the sign-off run. Misses are marked, with the low-power figure first.
      - ss_hot_bcs
      - ss_hot_high_bcs
    * - settle, 1 V step, slower edge (us)
-     - 8.71 / 2.77
-     - 7.90 / 2.41
-     - 8.06 / 2.62
-     - 8.59 / 2.56
-     - 8.49 / 2.30
+     - 8.17 / 2.66
+     - 7.45 / 2.31
+     - 7.62 / 2.54
+     - 8.30 / 2.47
+     - 7.99 / 2.22
    * - settle with 100 kOhm to mid-supply, slower edge (us)
-     - 8.87 / 2.78
-     - 8.07 / 2.43
-     - 8.23 / 2.63
-     - 8.99 / 2.58
-     - 8.72 / 2.34
+     - 8.33 / 2.70
+     - 7.63 / 2.33
+     - 7.84 / 2.56
+     - 8.53 / 2.50
+     - 8.22 / 2.26
    * - gain (dB)
      - 116.4 / 121.1
      - 116.6 / 123.0
@@ -124,7 +134,7 @@ is part of the sign-off run. Misses are marked, with the low-power figure first.
      - 108.8 / 119.9
      - 109.2 / 120.3
    * - phase margin at 200 pF, idle (deg)
-     - no figure: the transient operating point stopped with a time step too small / 79.1
+     - 74.5 / 79.1
      - 68.6 / 73.5
      - 79.1 / 81.6
      - 63.1 / 71.1
@@ -136,7 +146,7 @@ is part of the sign-off run. Misses are marked, with the low-power figure first.
      - 64.5 / 70.9
      - 65.1 / 72.5
    * - fold margin, idle / boost held, low power (mV)
-     - no figure / 220.7
+     - 103.0 / 220.7
      - 151.4 / 210.0
      - 106.4 / 238.0
      - 130.8 / 252.9
@@ -148,64 +158,60 @@ is part of the sign-off run. Misses are marked, with the low-power figure first.
      - 56.9 / 56.2
      - 56.5 / 55.9
    * - start-up (us)
-     - 23.5 / 23.3
-     - 16.4 / 15.3
-     - 20.9 / 20.4
-     - 17.5 / 17.7
-     - 20.2 / 19.0
+     - 23.6 / 23.5
+     - 16.6 / 16.4
+     - 21.0 / 20.9
+     - 17.6 / 17.5
+     - 20.3 / 20.1
    * - swing into 100 kOhm, low / high (mV)
-     - 2.07 / 1.66
-     - 2.53 / 1.70
-     - 1.85 / 1.36
-     - 2.80 / 2.06
-     - 2.97 / 2.20
+     - 2.37 / 1.89
+     - 2.64 / 1.90
+     - 2.11 / 1.55
+     - 3.02 / 2.33
+     - 3.13 / 2.41
    * - supply without ibias (uA)
-     - 0.005 / 0.005
-     - 0.018 / 0.019
+     - 0.004 / 0.004
      - 0.015 / 0.015
-     - 0.019 / 0.020
-     - 0.017 / 0.018
+     - 0.013 / 0.014
+     - 0.016 / 0.017
+     - 0.012 / 0.013
    * - settling after a late ibias (us)
-     - 22.4 / 22.2
-     - 20.0 / 16.7
-     - 19.9 / 19.6
-     - 22.4 / 20.5
-     - 22.8 / 19.9
+     - 22.5 / 22.3
+     - 20.0 / 19.0
+     - 20.0 / 19.9
+     - 22.5 / 22.4
+     - 22.8 / 22.5
    * - speed change, to fast / to low power (mV)
-     - 0.99 / 0.47
-     - 1.82 / 1.04
-     - 0.67 / 0.31
-     - missed: 2.38 / 1.48
-     - missed: 2.31 / 1.42
+     - 0.68 / 0.47
+     - 1.23 / 1.04
+     - 0.45 / 0.31
+     - 1.62 / 1.49
+     - 1.56 / 1.42
    * - release after settling (us)
-     - 100.4 / 18.6
-     - 141.4 / 24.7
-     - 117.0 / 19.9
-     - 137.0 / 23.3
-     - 139.6 / 25.7
+     - 84.9 / 14.1
+     - 141.7 / 20.0
+     - 91.9 / 14.6
+     - 130.7 / 19.0
+     - 138.4 / 20.7
    * - release at a rail over mid-supply
-     - 1.05 / 1.09
-     - 0.98 / 1.06
-     - 1.18 / 1.15
-     - 1.01 / 1.02
-     - 0.98 / 1.06
-
-Two results stand in signoff/pending under crossings. The speed change to the fast range moves
-the output by 2.38 and 2.31 mV at the slow-hot crossings, for the reason that makes it miss at
-ss_hot (doc/failures.rst). The low-power stability bench at ss_cold_high gave no figure, because
-its 600 us transient operating point stopped with a time step too small, so its phase margin and
-idle fold margin there are unknown; the boosted bench at the same crossing ran through. Every
-other figure holds its row.
+     - 0.98 / 0.97
+     - 0.95 / 0.94
+     - 1.03 / 1.00
+     - 0.97 / 0.91
+     - 0.98 / 0.94
 
 Mismatch
 --------
 
 `make mismatch` runs the offset bench with 300 samples at tt on the schematic, the five leaf
 netlists and the core without wiring, for the offset row and the rest-power row (`signoff sim
-signoff/atrestboost.toml offset --samples 300 --schematic`, 33 minutes on 8 cores). Every one
-of the 2400 runs gave its figures. The offset row holds at every level, with 2.39 mV at 0.3 V in
-the fast range against 3 mV, and no sample rested above 21.13 uW against 30 uW, so none held a
-flag.
+signoff/atrestboost.toml offset --samples 300 --schematic`, 43 minutes on 8 cores beside the
+crossings and the dead-zone sweep). 2399 of the 2400 runs gave their figures. Sample 126 in the
+fast range at 3.0 V stopped 13.8 us into the power-up with a time step too small at ibias; with
+ibias brought in 10 us after the supply, as the offset bench now does, the same sample ran
+through at 0.803 mV, and the fast-range sigma at 3.0 V below includes it. The offset row holds
+at every level, with 2.39 mV at 0.3 V in the fast range against 3 mV, and no sample rested above
+21.12 uW against 30 uW, so none held a flag.
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +231,17 @@ flag.
    * - 1.65 V
      - 1.30 / 1.25 mV
      - 3.57 mV
-     - 1.88 uW, 21.13 uW (sample 204)
+     - 1.87 uW, 21.12 uW (sample 204)
    * - 2.75 V
      - 1.51 mV / not run
      - 4.36 mV
-     - 1.72 uW, 19.77 uW
+     - 1.72 uW, 19.65 uW
    * - 3.0 V
      - 1.89 / 1.77 mV
      - 5.43 mV
-     - 1.64 uW, 18.86 uW
+     - 1.64 uW, 18.74 uW
 
 The fast-range rest power (114 to 210 uW) is printed but judged by no row, because the
 specification's power limit is the low-power range's. At 0.3 V the offset sigma keeps 0.6 mV of
 margin; the larger summing mirrors of the plan (signoff/pending, fold_mirror_area) would widen it.
-The sign-off run itself draws 30 samples on the extracted core, where 0.3 V gives 2.56 mV.
+The sign-off run itself draws 30 samples on the extracted core, where 0.3 V gives 1.99 mV.

@@ -53,7 +53,7 @@ the first cut's findings are listed there with the locked ones.
        selector mirrors are 80 um2, the bleeds 18 um2 (NMOS) and 36 um2 (PMOS).
      - power_lp over the slow input ramp of the quiescent bench; the project's own row
        rest_power_lp over 30 offset samples at 0.3 V, mid-supply, 3.0 V and the two hand-over
-       levels of the input pairs; `make mismatch` at 300 samples, at most 21.13 uW
+       levels of the input pairs; `make mismatch` at 300 samples, at most 21.12 uW
        (doc/corners.rst).
    * - R4
      - The dead zone is proportional to absolute temperature, so a step at its edge settles
@@ -109,22 +109,26 @@ the first cut's findings are listed there with the locked ones.
      - A standing bleed of 3/8 of the tail in each sense branch, 2.25/8 um (NMOS) and 4.5/8 um
        (PMOS), large enough in area that the threshold mismatch of the two bleeds cannot hold a
        flag at a rail, with the comparator sources cut from 1.6 to 1.4 times the loads. A
-       quarter of the tail at 0.75/4 um failed on the extracted core (doc/failures.rst).
+       quarter of the tail at 0.75/4 um failed on the extracted core. The PMOS pair's comparator
+       nodes are clamped at two diode drops (M45 to M48), so the starved pair at the high rail
+       recovers from about 1.5 V instead of vdd (doc/failures.rst).
      - The project's own row release_rail (release after settling at a rail over that at
        mid-supply, at most 1.2) and release_lp and release_fast (at most 160 and 30 us, which
-       hold the slow decay of R16), each range, every corner (benches/release.sp).
+       hold the slow decay of R16), each range, every corner (benches/release.sp); release_rail
+       is at most 1.03 on the extracted core.
    * - R8
      - The wake-up bench's 18 mV steps at the dead-zone edge stay unboosted with room to spare;
        at ss_hot near 0.3 V steps up to about 34 mV might stay unboosted and reach 40 us.
      - high
      - `make deadzone` sweeps 10 to 62 mV at each corner and level on the extracted core. The
-       largest unboosted step is 38 to 54 mV, and the step of 42 mV back to 0.3 V at ss_hot
-       settles unboosted in 40.7 us, against 40 us. The wake-up bench steps by 42, 46 and 54 mV
-       up from 0.3 V, 46 mV at mid-supply and 34, 38 and 42 mV down from vdd - 0.3 V, each
-       after the previous boost has decayed. Still open: the selector is not mended yet.
-     - wakeup_lp, wakeup_fast, wakeup_lp_corners and wakeup_fast_corners; the sweep's table in
-       doc/corners.rst. wakeup_lp_corners misses at ss_hot (40.61 us) and stands in
-       signoff/pending.
+       first drawn core put the edge at 38 to 54 mV, and the step of 42 mV back to 0.3 V at
+       ss_hot settled unboosted in 40.7 us. The selector's m3 tracks now run only where their
+       units are, which halves the wiring on its comparator nodes; the edge is now 26 to 42 mV
+       and the slowest unboosted step settles in 39.36 us (ss_hot, 38 mV back to 0.3 V). The
+       wake-up bench steps by 34, 38 and 42 mV up from 0.3 V, 42 mV at mid-supply and 26, 30
+       and 34 mV down from vdd - 0.3 V, each after the previous boost has decayed.
+     - wakeup_lp, wakeup_fast, wakeup_lp_corners (at most 39.4 us, ss_hot) and
+       wakeup_fast_corners; the sweep's table in doc/corners.rst.
    * - R9
      - A settle or wake-up data file whose output stays at 0.2 V gives a settling time of 0, and
        an empty netlist passed the wake-up row.
@@ -143,12 +147,12 @@ the first cut's findings are listed there with the locked ones.
      - A speed change at rest moves the output by 2.44 mV (low power to fast, tt), because the
        segments switch at different instants from speed and its inverse.
      - medium
-     - Every range switch follows one internal ramp, charged and discharged at 50 nA into a
-       30 x 30 um capacitor, so the segments change over tens of microseconds and the loop
-       follows.
+     - Every range switch follows one internal ramp on a 30 x 30 um capacitor, charged at 25 nA
+       and discharged at 50 nA, so the segments change over tens of microseconds and the loop
+       follows. At 50 nA both ways the change to fast missed at ss_hot (2.15 mV); the
+       fast-range benches rest 200 us, until the slower ramp has finished.
      - The project's own rows toggle_to_fast and toggle_to_lowpower, at most 2 mV, every corner
-       (benches/toggle.sp). Still open: toggle_to_fast is 2.15 mV at ss_hot on the extracted
-       core and stands in signoff/pending.
+       (benches/toggle.sp): at most 1.48 and 1.36 mV (ss_hot) on the extracted core.
    * - R12
      - At ss_cold idle the NMOS fold drains have 81 mV.
      - low
@@ -161,11 +165,13 @@ the first cut's findings are listed there with the locked ones.
      - The fold mirrors dominate the offset (120 and 100 um2 against the plan's 600 and
        260 um2).
      - low
-     - Not taken. The NMOS mirror at four times the area slowed the summing node and moved the
-       output by 10 mV on a speed change; the PMOS mirror at four times the area left the AC
-       benches without an operating point. Both stay as they were; the offset row holds.
-     - offset at 30 samples in the sign-off run and at 300 samples in `make mismatch`
-       (2.39 mV at 0.3 V); listed in signoff/pending as fold_mirror_area.
+     - Out of reach with the present range switching after three recorded attempts
+       (doc/failures.rst): the NMOS mirror at four times the area moved the output by 10 mV on
+       a speed change before the ramp, and by 4.03 and 5.38 mV at ss_hot with it; the PMOS
+       mirror at four times the area left the AC benches without an operating point. Both stay
+       as they were; the offset row holds.
+     - offset at 30 samples in the sign-off run and at 300 samples in `make mismatch`; listed
+       in signoff/pending as fold_mirror_area with its best figure.
    * - R14
      - The class-AB reference device Mrefn1 (0.85 um2) spreads the rest power by 1.1 to
        1.7 uW sigma.
@@ -173,7 +179,7 @@ the first cut's findings are listed there with the locked ones.
      - Mrefn1 5.2/1.5 um and Mrefp1 11.2/0.7 um, 8 um2 each, with their W/L kept, so the
        output idle current stays near its old value.
      - rest_power_lp over the 30 samples of the sign-off run; `make mismatch` gives a sigma
-       of 1.64 to 1.91 uW over 300 samples.
+       of 1.64 to 1.91 uW over 300 samples on the schematic.
    * - R15
      - The Miller capacitors have their bottom plates on gp and gn.
      - low
@@ -199,7 +205,8 @@ the first cut's findings are listed there with the locked ones.
        point comes from a 600 us transient of a decoupled supply (gmin and source stepping fail
        on the extracted core), the core-level lines carry nodesets, and the analysis keeps the
        point that it used (keepopinfo), so the check reads exactly that point.
-     - tests operating_point-1.x and 2.x; `make crossings` at ss_hot_high_bcs (doc/corners.rst).
+     - tests operating_point-1.x and 2.x; `make crossings` at ss_hot_high_bcs and ss_cold_high,
+       where the operating-point transient needs 0.5 us steps (doc/corners.rst).
 
 The plan's noise formula was low by a factor of 2 in power. The output noise power of the
 follower is n kT NF/Cc, which the noise row checks with .noise. The FCS takes its attack and its

@@ -206,17 +206,33 @@ the speed pin and its inverse: with an 8 x 8 um ramp capacitor the toggle gave 2
 16 x 16 um 1.84 mV, and with 24 x 24 um 1.52 mV, at tt. Switching all segments from one sharp
 node, without the ramp, gave 11.4 mV.
 
-Speed change at ss_hot on the extracted core, still open
----------------------------------------------------------
+Speed change at ss_hot on the extracted core
+---------------------------------------------
 
-On the extracted core a change to the fast range at rest moves the output by 2.15 mV at ss_hot
-(toggle bench, whole run and `signoff sim`), against 1.50 mV at tt. The output stays flat for
-17 us and then dips for about 10 us, while the ramp, rising at about 37 mV/us, crosses the
+On the extracted core a change to the fast range at rest moved the output by 2.15 mV at ss_hot
+(toggle bench, whole run and `signoff sim`), against 1.50 mV at tt. The output stayed flat for
+17 us and then dipped for about 10 us, while the ramp, rising at about 37 mV/us, crossed the
 threshold of the four NMOS range switches, which engage together. Halving the ramp's charge and
 discharge currents (Mrampref and Mrampsink at 1/4 um) gave 1.43 mV at ss_hot and 0.97 mV at tt
-in scratch runs of the extracted toggle deck with a 200 us window, but it stretches the range
-change to about 180 us, so every fast-range bench would have to rest 200 us before its first
-step. That change is not made yet, and toggle_to_fast stands in signoff/pending.
+in scratch runs of the extracted toggle deck with a 200 us window. Only the charge is halved
+now, by the ramp source Mrampsource at 2/4 um against its 4/4 um diode, because the change back
+to low power met its row at 50 nA: the toggle bench gave 1.48 and 1.36 mV at ss_hot and 1.02
+and 0.82 mV at tt (`signoff sim` on the extracted core). The ramp now reaches three quarters of
+the supply 123 to 135 us after power-up, where the PMOS boost switch is off (scratch start-up
+run at tt, ss_hot and ff_cold), so the fast-range settle, release and wake-up benches rest
+200 us instead of 100 us before their first step.
+
+Larger NMOS summing mirror with the range ramp
+----------------------------------------------
+
+A third try at the plan's summing-mirror area, now that the range switches follow the ramp: the
+NMOS mirror M9 and M10 and its stack replica at 48/10 um (480 um2, four times the area) cut the
+offset sigma at 0.3 V from 2.50 to 1.52 mV (low power) and from 2.51 to 1.54 mV (fast) over the
+same 30 samples, but the speed change moved the output by 3.37 mV to fast and 4.59 mV back at
+tt, and 4.03 and 5.38 mV at ss_hot, against 2 mV (scratch runs of the offset and toggle benches
+on the schematic, against 0.87/0.79 mV and 1.30/1.31 mV with the 24/5 um mirror). The slower
+mirror lets the summing node lag the switched fold and tail currents however slowly they move.
+The mirrors stay at 24/5 um (NMOS) and 40/2.5 um (PMOS).
 
 Fold margin at idle against impact ionisation at ff_hot
 -------------------------------------------------------
@@ -253,28 +269,51 @@ a whole run with 100 nF still lost three fast-range runs at ff_cold (stability a
 stability_boost at 200 pF), which 300 nF ran through. The supply resistor drops 7 mV at the
 fast-range rest current and 48 mV with the fast-range boost held.
 
-Dead-zone edge too slow at ss_hot on the extracted core, still open
--------------------------------------------------------------------
+Dead-zone edge too slow at ss_hot on the extracted core
+-------------------------------------------------------
 
 On the schematic the largest unboosted step was 16 to 26 mV and settled within 35.7 us. On the
-extracted core `make deadzone` finds 38 to 54 mV, and at ss_hot the step of 42 mV back to 0.3 V
-stays unboosted and settles in 40.7 us against 40 us. With its steps moved to that edge, the
-wake-up bench gives 40.61 us at ss_hot in the whole run on the extracted core. The wiring
-capacitance of the comparator nodes slows the selector, which flags only after the error has
-lasted, and the larger bleeds above leave the edge where it was (38.64 us at 36 mV with either
-size, scratch runs of the extracted dead-zone deck at ss_hot). The selector is not mended yet,
-and wakeup_lp_corners stands in signoff/pending.
+extracted core `make deadzone` found 38 to 54 mV, and at ss_hot the step of 42 mV back to 0.3 V
+stayed unboosted and settled in 40.7 us against 40 us; with its steps moved to that edge, the
+wake-up bench gave 40.61 us at ss_hot in the whole run. The larger bleeds above left the edge
+where it was (38.64 us at 36 mV with either size, scratch runs of the extracted dead-zone deck
+at ss_hot). The selector's unit rows carried an m3 track for each of its six nets across all
+nine rows, so each comparator node had about 165 fF of wiring. Tracks now run only in the rows
+whose units use them, and only from the net's spine to the last contact: the comparator nodes
+fell to 66 to 88 fF and the loads from about 230 to 180 fF (extraction of the drawn core). The
+dead-zone sweep then gave 26 to 42 mV and at most 39.36 us (ss_hot, the step of 38 mV back to
+0.3 V), and a sweep in 1 mV steps at ss_hot from 0.3 V put the edge at 44 mV going up, with the
+steps back to 0.3 V boosted from 40 mV on (doc/corners.rst).
 
-Operating point lost at ss_cold_high, still open
--------------------------------------------------
+Boost held at the high rail once the selector was faster
+--------------------------------------------------------
 
-On the present core, the low-power stability bench at the ss_cold_high crossing (3.6 V,
--40 C, wcs passives) stopped its 600 us transient operating point with a time step too small
-at vdd, and its post failed for want of an operating point (`make crossings`). The same bench
-ran through at every locked corner in the sign-off run, in the fast range at that crossing and in
-low power there too (74.5 deg) before the bleeds were enlarged and before the analysis kept its
-own operating point, so which of the two changes brought the failure is not known. No fix is
-made yet, and the case is listed in signoff/pending under crossings.
+The first whole run after the track change missed release_rail at ff_cold in low power: 1.205
+against 1.2. The release after the step back to mid-supply had become faster (85.8 against
+90.9 us) and the step to vdd - 0.3 V had not (103.4 against 105.9 us). There the PMOS sense pair
+is starved, its comparator node had swung to 3.47 V during the step, and it came down through
+about 10 nA, holding flagp on for about 20 us after the output had settled (scratch run
+of the release deck with the flags and comparator nodes saved). Two NMOS diodes in series on
+each comparator node of the PMOS pair (M45 to M48, 1/2 um) now hold it below about 1.5 V, well
+above the flag's threshold near one vt, so it trips as before and recovers from a fifth of the
+swing. With clamps of 1/4 um on all four comparator nodes added to the extracted netlist, the
+same run gave a ratio of 1.065 and 84.2 us at the rail, and the dead-zone deck at ss_hot from
+0.3 V gave the same unboosted steps as without them. The NMOS pair's comparator nodes need no
+clamp for the row: its starved case, the step to 0.3 V, releases no later than the step back to
+mid-supply.
+
+Operating point lost at ss_cold_high
+------------------------------------
+
+On the core with the enlarged bleeds, the low-power stability bench at the ss_cold_high crossing
+(3.6 V, -40 C, wcs passives) stopped its 600 us transient operating point with a time step too
+small at vdd, and its post failed for want of an operating point (`make crossings`). After the
+simulations went back to ngspice's default trtol, the fast-range bench stopped there too. With
+steps of 0.5 us instead of 1 us the transient ran through in both ranges and gave regulated
+points (out within 0.01 mV of inp, flags off, 5.2 and 55.5 uA), while a 20 us ramp of the
+sources gave points with a flag on and trtol=1 stopped again (scratch runs of the failing
+decks). Every AC and noise bench now takes 0.5 us steps; the crossings then gave 74.5 and
+79.1 deg there (doc/corners.rst).
 
 Time step too small at ibias, again
 -----------------------------------
@@ -287,4 +326,18 @@ ground also passed, and 1 GOhm to vdd did not. With abstol=1e-13 alone the next 
 lost four offset samples at 0.3 V (tt, low power) about 5.9 us into the power-up. trtol=1 holds
 the local truncation error seven times tighter than ngspice's default; it ran the first of them
 through, as did a 0.1 us maximum step or ibias delayed by 10 us, and it cost 3 percent of the run
-time on an offset sample. Every simulation now runs with abstol=1e-13 and trtol=1.
+time on an offset sample. Every simulation then ran with abstol=1e-13 and trtol=1.
+
+Sign-off run over 30 minutes
+----------------------------
+
+On the extracted core the whole run took 38 minutes on 8 cores, and its simulations 16900
+CPU-seconds, of which the 240 offset runs took 4490. trtol=1 had become the expensive setting:
+with ngspice's default of 7 an offset sample took 21 s instead of 37 s and a fast-range settle
+run 59 s instead of 82 s, with the same figures to the last printed digit, while reltol=1e-4
+with trtol=7 stopped both runs short (scratch runs at tt, one thread each). The simulations now
+run with reltol=1e-5, abstol=1e-13 and the default trtol, and the settle, release and toggle
+benches take maximum steps of window/500, dwell/500 and window/1000. The whole run on the
+core with the comparator clamps, before the AC benches took 0.5 us steps, ran all 461
+simulations through and took 23 minutes on 8 cores, 1269 s of them the simulations (10000
+CPU-seconds, 2930 of them the offset runs) and 92 s the fault.

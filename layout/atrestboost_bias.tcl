@@ -305,15 +305,15 @@ namespace eval atrestboost_bias {
         foreach name {Mpb Mpab Mpcas} {diode $name left}
         dummy pb_r p 4 2 43.6 $yb $ys
 
-        # sense and ramp pmos pairs, 4/4 um
+        # sense and ramp pmos pairs, 4/4 um, ramp source 2/4 um
         set yb 75.0
         set ys 73.9
         tap n 8.0 73.4 47.5 74.4
         dummy sense_l p 4 4 11.0 $yb $ys
         foreach name {Mpsense Mnsensesource Mrampdiode Mrampsource} x {16.2 21.4 26.6 31.8} \
                 net {psense nsense rampref ramp_up} y {78.1 77.45 76.8 76.15} \
-                g {psense psense rampref rampref} {
-            mos $name p 4 4 $x $yb
+                g {psense psense rampref rampref} w {4 4 4 2} {
+            mos $name p $w 4 $x $yb
             sd $name left $net $y
             tie $name right $ys
             gate $name $g.local 79.22

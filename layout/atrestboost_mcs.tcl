@@ -142,8 +142,16 @@ proc mcs::pin {name layer x1 y1 x2 y2} {
 # y of a net's track in each of a list of track dicts
 proc mcs::at {tracks net} {
     set ys {}
-    foreach t $tracks {lappend ys [dict get $t $net]}
+    foreach t $tracks {
+        if {[dict exists $t $net]} {lappend ys [dict get $t $net]}
+    }
     return $ys
+}
+
+# x of each selector net's m2 spine, pmos pair's nets on the left, nmos pair's on the right
+set mcs::spine_x {
+    pcopy1 2.3 pcopy2 2.95 pcmp1 3.6 pcmp2 4.25 pload1 4.9 pload2 5.55
+    ncopy1 46.9 ncopy2 47.55 ncmp1 48.2 ncmp2 48.85 nload1 49.5 nload2 50.15
 }
 
 # l = 8 um mirror row: dummy, two cells of two units around a shared source, dummy.
@@ -167,7 +175,23 @@ proc mcs::mirror_row {name type w y bus tracks units} {
             gate ${name}_$cell $f [dict get $tracks $g]
         }
     }
-    tracks $tracks 2.0 54.3
+    # tracks only for the nets that the row uses, from the net's spine to the last contact,
+    # to keep wiring capacitance off the selector's nodes
+    set x1 [expr {[sdx ${name}_a 0] - 0.15}]
+    set x2 [expr {[sdx ${name}_b 2] + 0.15}]
+    dict for {net y} [used $tracks $units] {
+        set x [dict get $::mcs::spine_x $net]
+        hwire m3 $y [expr {min($x - 0.15, $x1)}] [expr {max($x + 0.15, $x2)}]
+    }
+}
+
+# the tracks of a row that its units use
+proc mcs::used {tracks units} {
+    set nets {}
+    foreach unit $units {
+        if {$unit ne "dummy"} {lappend nets {*}$unit}
+    }
+    dict filter $tracks script {net y} {expr {$net in $nets}}
 }
 
 # track heights over a row, 0.65 um apart
@@ -206,7 +230,7 @@ proc mcs::unit_block {name type y0 nets} {
         }
         set t [offsets $y $nets]
         mirror_row $name$r $type 2 $y $bus $t $units
-        lappend all $t
+        lappend all [used $t $units]
     }
     return $all
 }
@@ -296,23 +320,23 @@ proc mcs::draw {} {
     rect m1 0.75 56.2 1.15 [expr {$H - 2}]
 
     # selector spines over the dummies
-    foreach net {pcopy1 pcopy2} x {2.3 2.95} {
-        spine $x {*}[at $te $net] [dict get $tf $net]
+    foreach net {pcopy1 pcopy2} {
+        spine [dict get $mcs::spine_x $net] {*}[at $te $net] [dict get $tf $net]
     }
-    foreach net {pcmp1 pcmp2} x {3.6 4.25} {
-        spine $x {*}[at $te $net] [dict get $tsn $net] [dict get $tf $net]
+    foreach net {pcmp1 pcmp2} {
+        spine [dict get $mcs::spine_x $net] {*}[at $te $net] [dict get $tsn $net] [dict get $tf $net]
     }
-    foreach net {pload1 pload2} x {4.9 5.55} {
-        spine $x {*}[at $te $net] [dict get $tx $net]
+    foreach net {pload1 pload2} {
+        spine [dict get $mcs::spine_x $net] {*}[at $te $net] [dict get $tx $net]
     }
-    foreach net {ncopy1 ncopy2} x {46.9 47.55} {
-        spine $x [dict get $tdr $net] {*}[at $tc $net]
+    foreach net {ncopy1 ncopy2} {
+        spine [dict get $mcs::spine_x $net] [dict get $tdr $net] {*}[at $tc $net]
     }
-    foreach net {ncmp1 ncmp2} x {48.2 48.85} {
-        spine $x [dict get $tdr $net] {*}[at $tc $net] [dict get $tsp $net]
+    foreach net {ncmp1 ncmp2} {
+        spine [dict get $mcs::spine_x $net] [dict get $tdr $net] {*}[at $tc $net] [dict get $tsp $net]
     }
-    foreach net {nload1 nload2} x {49.5 50.15} {
-        spine $x [dict get $tx $net] {*}[at $tc $net]
+    foreach net {nload1 nload2} {
+        spine [dict get $mcs::spine_x $net] [dict get $tx $net] {*}[at $tc $net]
     }
     spine 50.8 [dict get $tsp flagn] [dict get $tx flagn]
     spine 51.45 [dict get $tsn flagp] [dict get $tx flagp]
@@ -359,6 +383,24 @@ proc mcs::draw {} {
     hwire m3 25.25 62.2 82.06
     hwire m3 27.3 67.2 86.75
     via1 70.34 23.35
+
+    # comparator clamps of the pmos pair selector, two diodes each, above the bleeders
+    tap p 64.3 28.9 82.0 29.4
+    vwire m2 70.34 23.35 29.15
+    via1 70.34 29.15
+    set tk [dict create pclamp1 32.3 pclamp2 32.95 pcmp1 [dict get $tsn pcmp1] pcmp2 [dict get $tsn pcmp2]]
+    foreach {lower upper x1 x2 clamp cmp} {m46 m45 64.6 71.6 pclamp1 pcmp1 m48 m47 75.1 78.6 pclamp2 pcmp2} {
+        mos $lower n 1 2 1 $x1 30.0
+        mos $upper n 1 2 1 $x2 30.0
+        tie $lower 0 29.15
+        sd $lower 1 [dict get $tk $clamp]
+        gate $lower 0 [dict get $tk $clamp]
+        sd $upper 0 [dict get $tk $clamp]
+        sd $upper 1 [dict get $tk $cmp]
+        gate $upper 0 [dict get $tk $cmp]
+        hwire m3 [dict get $tk $clamp] [expr {[gx $lower 0] - 0.15}] [expr {[sdx $upper 0] + 0.15}]
+        hwire m3 [dict get $tk $cmp] 54.0 [expr {[sdx $upper 1] + 0.15}]
+    }
 
     # pmos sense pair, ABBA in halves of 10 um, dummies, guard ring
     set yr [expr {$H - 15.2}]

@@ -11,7 +11,7 @@ largest unboosted step at one input level
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 * supply, bias and speed level ramp up from zero
 vsupply vdd 0 pwl(0 0 {powerup} {vdd})

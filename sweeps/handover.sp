@@ -6,7 +6,7 @@ tail currents of the two input pairs over a slow input ramp
 .lib cornerMOShv.lib mos_tt
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
-.options method=gear reltol=1e-5 abstol=1e-13 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-13
 
 vsupply vdd 0 pwl(0 0 {powerup} {vdd})
 ibias vdd ibias pwl(0 0 {powerup} 250n)

@@ -260,12 +260,12 @@ C {lab_pin.sym} 2980 250 0 0 {name=l205 lab=rampref}
 C {lab_pin.sym} 3020 220 0 1 {name=l206 lab=vdd}
 C {lab_pin.sym} 3020 250 0 1 {name=l207 lab=vdd}
 T {pmos unit for the ramp charge} 3060 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=Mrampsource l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=Mrampsource l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 430 0 1 {name=l208 lab=ramp_up}
 C {lab_pin.sym} 2980 400 0 0 {name=l209 lab=rampref}
 C {lab_pin.sym} 3020 370 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 3020 400 0 1 {name=l211 lab=vdd}
-T {charges the ramp at 50 nA} 3060 390 0 0 0.2 0.2 {}
+T {charges the ramp at 25 nA, half the discharge, so the range switches engage slowly enough for the loop on a change to fast} 3060 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 550 0 0 {name=Mrampup l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 580 0 1 {name=l212 lab=fastramp}
 C {lab_pin.sym} 2980 550 0 0 {name=l213 lab=lowpower}

@@ -15,6 +15,7 @@ BLEEDN = dict(w='2.25u', l='8u')  # 3/8 of the tail, so a starved branch recover
 BLEEDP = dict(w='4.5u', l='8u')   # 3/8 of the tail
 PULL = dict(w='4u', l='0.5u')       # flag pull-up
 PULLN = dict(w='2u', l='0.5u')      # flag pull-down
+CLAMP = dict(w='1u', l='2u')        # comparator clamp diode
 
 ports = [('vdd', 'ipin'), ('vss', 'ipin'), ('sensep', 'ipin'), ('sensen', 'ipin'),
          ('nsense', 'ipin'), ('psense', 'ipin'), ('flagp', 'opin'), ('flagn', 'opin')]
@@ -61,7 +62,11 @@ rows = [
      n('M31', 'pcmp1', 'nsense', 'vss', HOLD, 'hold-off 1/32 Is, long l'),
      n('M32', 'pcmp2', 'nsense', 'vss', HOLD, 'hold-off 1/32 Is, long l'),
      n('M39', 'flagp', 'pcmp1', 'vss', PULLN, 'flag on, trips near vt'),
-     n('M40', 'flagp', 'pcmp2', 'vss', PULLN, 'flag on, trips near vt')],
+     n('M40', 'flagp', 'pcmp2', 'vss', PULLN, 'flag on, trips near vt'),
+     n('M45', 'pcmp1', 'pcmp1', 'pclamp1', CLAMP, 'clamps at two vgs, so a starved pair recovers fast'),
+     n('M46', 'pclamp1', 'pclamp1', 'vss', CLAMP, 'second clamp diode'),
+     n('M47', 'pcmp2', 'pcmp2', 'pclamp2', CLAMP, 'clamps at two vgs, so a starved pair recovers fast'),
+     n('M48', 'pclamp2', 'pclamp2', 'vss', CLAMP, 'second clamp diode')],
 ]
 notes = [(0, -120, 'nmos pair selector: flagn high when the smaller branch is under 0.35 of the sum'),
          (0, 320, 'pmos pair selector: flagp low when the smaller branch is under 0.35 of the sum')]

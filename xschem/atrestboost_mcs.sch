@@ -253,5 +253,29 @@ C {lab_pin.sym} 3220 660 0 0 {name=l158 lab=pcmp2}
 C {lab_pin.sym} 3260 690 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 3260 660 0 1 {name=l160 lab=vss}
 T {flag on, trips near vt} 3180 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 660 0 0 {name=M45 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 630 0 1 {name=l161 lab=pcmp1}
+C {lab_pin.sym} 3580 660 0 0 {name=l162 lab=pcmp1}
+C {lab_pin.sym} 3620 690 0 1 {name=l163 lab=pclamp1}
+C {lab_pin.sym} 3620 660 0 1 {name=l164 lab=vss}
+T {clamps at two vgs, so a starved pair recovers fast} 3540 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3960 660 0 0 {name=M46 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 630 0 1 {name=l165 lab=pclamp1}
+C {lab_pin.sym} 3940 660 0 0 {name=l166 lab=pclamp1}
+C {lab_pin.sym} 3980 690 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 3980 660 0 1 {name=l168 lab=vss}
+T {second clamp diode} 3900 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4320 660 0 0 {name=M47 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 630 0 1 {name=l169 lab=pcmp2}
+C {lab_pin.sym} 4300 660 0 0 {name=l170 lab=pcmp2}
+C {lab_pin.sym} 4340 690 0 1 {name=l171 lab=pclamp2}
+C {lab_pin.sym} 4340 660 0 1 {name=l172 lab=vss}
+T {clamps at two vgs, so a starved pair recovers fast} 4260 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 660 0 0 {name=M48 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4700 630 0 1 {name=l173 lab=pclamp2}
+C {lab_pin.sym} 4660 660 0 0 {name=l174 lab=pclamp2}
+C {lab_pin.sym} 4700 690 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 4700 660 0 1 {name=l176 lab=vss}
+T {second clamp diode} 4620 710 0 0 0.2 0.2 {}
 T {nmos pair selector: flagn high when the smaller branch is under 0.35 of the sum} 0 -120 0 0 0.3 0.3 {}
 T {pmos pair selector: flagp low when the smaller branch is under 0.35 of the sum} 0 320 0 0 0.3 0.3 {}

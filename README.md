@@ -32,9 +32,11 @@ minimum-current selector and the floating current summation.
 atrestboost_bias turns ibias into the bias lines of both ranges. It senses whether ibias is
 present: until it is, the line unbiased holds the boost off and clamps both output gates and
 both class-AB gate lines off, so the macro draws no crowbar current in either order of supply
-and bias. A change of the speed pin moves the range lines over a short ramp, so a speed change at
+and bias. A change of the speed pin moves the range lines along one slow ramp, which reaches the
+fast range about 130 us after the change and returns in about half that, so a speed change at
 rest leaves the output within 2 mV. Each sense branch of atrestboost_mcs carries a standing
-bleed, so a sense pair that starves near a rail still releases its flag once the loop settles.
+bleed, and the PMOS pair's comparator nodes are clamped at two diode drops, so a sense pair that
+starves near a rail still releases its flag soon after the loop settles.
 
 ## Pins
 
@@ -75,46 +77,47 @@ corner that gave it. Offset and rest power are drawn from 30 mismatch samples at
 | Row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
 |---|---|---|---|---|
 | quiescent power, ibias included (quiescent) | at most 30 uW | 15.9 uW | | tt only |
-| 1.0 V step settling to 2 mV, rise (settle) | at most 40 / 10 us | 8.40 us | 2.58 us | 10.3 us ss_hot / 3.24 us ss_cold |
-| 1.0 V step settling to 2 mV, fall (settle) | at most 40 / 10 us | 8.06 us | 2.52 us | 9.81 / 3.00 us, ss_hot |
+| 1.0 V step settling to 2 mV, rise (settle) | at most 40 / 10 us | 7.89 us | 2.47 us | 9.74 us ss_hot / 3.14 us ss_cold |
+| 1.0 V step settling to 2 mV, fall (settle) | at most 40 / 10 us | 7.62 us | 2.45 us | 9.34 / 2.93 us, ss_hot |
 | open-loop DC gain (gain) | at least 85 dB | 116.9 dB | 122.4 dB | 108.8 / 119.9 dB, ss_hot |
 | phase margin, boost idle, 10 to 200 pF (stability) | at least 55 deg | 71.4 deg | 76.1 deg | 67.2 deg ss_hot / 73.9 deg ff_hot |
 | phase margin, boost held, 10 to 200 pF (stability_boost) | at least 45 deg | 71.4 deg | 80.1 deg | 68.0 / 74.5 deg, ff_hot |
 | output noise, 10 Hz to 1 MHz (noise) | at most 100 uVrms | 48.6 uVrms | 47.6 uVrms | 55.7 / 54.9 uVrms, ff_hot |
-| offset sigma, 0.3 / 1.65 / 3.0 V (offset) | at most 3 mV | 2.56 / 1.19 / 1.71 mV | 2.54 / 1.13 / 1.59 mV | tt only |
-| wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 32.0 us | 6.85 us | tt only |
-| staircase error (function) | at most 5 mV | 0.093 mV | 0.041 mV | 0.133 mV ss_cold / 0.053 mV ss_hot |
-| start-up to 2 mV (startup) | at most 100 us | 20.4 us | 19.8 us | 23.5 / 23.3 us, ss_cold |
-| swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.35 / 1.68 mV | | 3.06 / 2.26 mV, ss_hot |
+| offset sigma, 0.3 / 1.65 / 3.0 V (offset) | at most 3 mV | 1.99 / 1.22 / 1.98 mV | 1.98 / 1.19 / 1.87 mV | tt only |
+| wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 30.0 us | 6.76 us | tt only |
+| staircase error (function) | at most 5 mV | 0.139 mV | 0.270 mV | 0.176 mV ss_hot / 0.270 mV tt |
+| start-up to 2 mV (startup) | at most 100 us | 20.5 us | 20.4 us | 23.6 / 23.4 us, ss_cold |
+| swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.58 / 1.90 mV | | 3.30 / 2.51 mV, ss_hot |
 | quiescent power (quiescent, stretch) | at most 15 uW | missed: 15.9 uW | | tt only |
 
 `make mismatch` draws 300 samples at tt on the schematic, outside sign-off: the offset sigma
-is at most 2.39 mV (0.3 V, fast range) and no sample rests above 21.13 uW in the low-power range
+is at most 2.39 mV (0.3 V, fast range) and no sample rests above 21.12 uW in the low-power range
 (doc/corners.rst).
 
 The project's own rows hold the repairs of the design review and the margins of the plan.
 
 | Own row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
 |---|---|---|---|---|
-| rest power of every sample at 0.3, 0.45, 1.65, 2.75 and 3.0 V (offset) | at most 30 uW | 18.8 uW | | tt only |
-| wake-up sequence at every corner (wakeup) | at most 40 / 10 us | 32.0 us | 6.85 us | missed: 40.6 us ss_hot / 7.98 us ss_hot |
+| rest power of every sample at 0.3, 0.45, 1.65, 2.75 and 3.0 V (offset) | at most 30 uW | 20.3 uW | | tt only |
+| wake-up sequence at every corner (wakeup) | at most 40 / 10 us | 30.0 us | 6.76 us | 39.4 us ss_hot / 7.43 us ss_cold |
 | phase margin at 200 pF, boost idle (stability) | at least 62 deg | 71.4 deg | 76.1 deg | 67.2 deg ss_hot / 73.9 deg ff_hot |
 | phase margin at 200 pF, boost held (stability_boost) | at least 52 deg | 71.4 deg | 80.1 deg | 68.0 / 74.5 deg, ff_hot |
 | fold margin, boost held (stability_boost) | at least 100 mV | 247 mV | 273 mV | 209 / 114 mV, ff_hot |
 | fold margin, boost idle (stability) | at least 100 mV | 131 mV | 194 mV | 103 / 166 mV, ss_cold |
-| 1.0 V step with 100 kOhm to mid-supply, rise (settle) | at most 40 / 10 us | 8.59 us | 2.59 us | 10.6 / 3.25 us, ss_hot |
-| 1.0 V step with 100 kOhm to mid-supply, fall (settle) | at most 40 / 10 us | 8.42 us | 2.56 us | 10.5 / 3.06 us, ss_hot |
-| speed change at rest, to fast / to low power (toggle) | at most 2 mV | 1.50 / 0.82 mV | | missed: 2.15 mV / 1.36 mV, ss_hot |
-| boost release after settling (release) | at most 160 / 30 us | 128.1 us | 21.8 us | 140.5 / 26.9 us, ff_hot |
-| release at a rail over that at mid-supply (release) | at most 1.2 | 1.05 | 1.08 | 1.17 / 1.18, ff_cold |
-| supply current without ibias (bias_order) | at most 1 uA | 0.016 uA | 0.017 uA | 0.020 uA ff_hot / ss_hot |
-| settling after a late ibias (bias_order) | at most 100 us | 22.1 us | 20.8 us | 23.4 us ss_hot / 23.1 us ss_cold |
-| settling after a late supply (bias_order) | at most 100 us | 12.7 us | 12.6 us | 14.3 / 13.9 us, ss_hot |
+| 1.0 V step with 100 kOhm to mid-supply, rise (settle) | at most 40 / 10 us | 8.08 us | 2.48 us | 10.0 us ss_hot / 3.16 us ss_cold |
+| 1.0 V step with 100 kOhm to mid-supply, fall (settle) | at most 40 / 10 us | 7.98 us | 2.48 us | 10.0 / 2.98 us, ss_hot |
+| speed change at rest, to fast / to low power (toggle) | at most 2 mV | 1.02 / 0.82 mV | | 1.48 / 1.36 mV, ss_hot |
+| boost release after settling (release) | at most 160 / 30 us | 114.0 us | 17.1 us | 140.8 / 21.5 us, ff_hot |
+| release at a rail over that at mid-supply (release) | at most 1.2 | 0.97 | 0.95 | 1.03 / 1.00, ff_cold |
+| supply current without ibias (bias_order) | at most 1 uA | 0.014 uA | 0.014 uA | 0.017 / 0.018 uA, ff_hot |
+| settling after a late ibias (bias_order) | at most 100 us | 22.1 us | 22.0 us | 23.4 us ss_cold / 23.3 us ss_hot |
+| settling after a late supply (bias_order) | at most 100 us | 12.8 us | 12.5 us | 14.7 / 14.3 us, ss_hot |
 
-The two misses and every part not yet built stand in signoff/pending with their reasons: the
-real-number model and its rows model_rise and model_fall, the datasheet, the larger summing
-mirrors of the plan, and the two cases that the runs at the supply and passive crossings did not
-hold (doc/corners.rst). The drawn core alone passes
+Every part not yet built stands in signoff/pending with its reason: the real-number model and
+its rows model_rise and model_fall, the model-moving fault and the datasheet. So do the larger
+summing mirrors of the plan, which three recorded attempts showed out of reach with the present
+range switching (doc/failures.rst). At the supply and passive crossings every row holds
+(doc/corners.rst). The drawn core alone passes
 `signoff run signoff/atrestboost_core.toml` (DRC with the kit's KLayout deck, LVS, extraction
 and its supply current at rest at tt, ss_hot and ff_cold).
 
