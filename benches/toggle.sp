@@ -1,7 +1,8 @@
 output excursion at rest for a speed change each way
 .param vdd=3.3
 .param powerup=10u
-.param rest=400u window=100u
+* each window holds the whole range ramp, which takes about 130 us to the fast range
+.param rest=400u window=200u
 .param to_fast={rest} to_lowpower={rest + window} stop={rest + 2*window}
 .param maxstep={window/1000}
 

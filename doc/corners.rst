@@ -102,9 +102,12 @@ gain, stability and noise jobs ran again through sweeps/run.tcl once their opera
 transient took steps of 0.5 us, because with 1 us both stability benches at ss_cold_high had
 stopped short (doc/failures.rst); the figures below are from that second run. The release jobs
 exit non-zero because `signoff sim`, told to run both ranges, judges each range's figure against
-both ranges' rows; the table takes each range's figure. The dead-zone edge at ss_hot and ff_cold
-is in the table above, and the boosted stability bench at ff_cold, fast range, 200 pF, is part
-of the sign-off run. Each cell gives the low-power figure first, and every figure holds its row.
+both ranges' rows; the table takes each range's figure. The toggle jobs ran with the 100 us
+window that the toggle bench had then, which ends before the range ramp does; at the five locked
+corners the present 200 us window gives the same figures within 0.002 mV (`signoff sim` of the
+toggle bench). The dead-zone edge at ss_hot and ff_cold is in the table above, and the boosted
+stability bench at ff_cold, fast range, 200 pF, is part of the sign-off run. Each cell gives the
+low-power figure first, and every figure holds its row.
 
 .. list-table::
    :header-rows: 1
