@@ -340,4 +340,5 @@ run with reltol=1e-5, abstol=1e-13 and the default trtol, and the settle, releas
 benches take maximum steps of window/500, dwell/500 and window/1000. The whole run on the
 core with the comparator clamps, before the AC benches took 0.5 us steps, ran all 461
 simulations through and took 23 minutes on 8 cores, 1269 s of them the simulations (10000
-CPU-seconds, 2930 of them the offset runs) and 92 s the fault.
+CPU-seconds, 2930 of them the offset runs) and 92 s the fault. .ci/run on a clean clone of the
+finished core took 26 minutes on 8 cores (1558 s, 1381 s of them the simulations).

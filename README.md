@@ -98,7 +98,7 @@ The project's own rows hold the repairs of the design review and the margins of 
 
 | Own row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
 |---|---|---|---|---|
-| rest power of every sample at 0.3, 0.45, 1.65, 2.75 and 3.0 V (offset) | at most 30 uW | 20.3 uW | | tt only |
+| rest power of every sample at 0.3, 0.45, 1.65, 2.75 and 3.0 V (offset) | at most 30 uW | 20.6 uW | | tt only |
 | wake-up sequence at every corner (wakeup) | at most 40 / 10 us | 30.0 us | 6.76 us | 39.4 us ss_hot / 7.43 us ss_cold |
 | phase margin at 200 pF, boost idle (stability) | at least 62 deg | 71.4 deg | 76.1 deg | 67.2 deg ss_hot / 73.9 deg ff_hot |
 | phase margin at 200 pF, boost held (stability_boost) | at least 52 deg | 71.4 deg | 80.1 deg | 68.0 / 74.5 deg, ff_hot |
