@@ -5,8 +5,9 @@ unity-gain loop phase margin, boost idle
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
 .options method=gear reltol=1e-5 abstol=1e-13
-* 1 TOhm from every node to ground lets source stepping find the operating point, which
-* gmin stepping and the transient fallback miss on the whole macro
+* 1 TOhm from every node to ground, under 4 pA a node, dates from when source stepping found
+* the operating point; the transient below finds it now, and without the shunt the point at tt
+* moves by 0.2 percent in supply current
 .options rshunt=1e12
 * the analysis keeps the operating point that it used, so the check below reads that point
 * and the transient that finds it runs once
@@ -32,7 +33,8 @@ vstimulus inn out dc 0 ac 1
 xdut vdd 0 inp inn out ibias speed atrestboost
 cload out 0 {cload}
 
-* the regulated point, so the operating point never depends on how source stepping ends
+* nodesets at the regulated point; the transient below finds the operating point, and the post
+* refuses one that does not regulate
 .nodeset v(out)={vdd/2} v(xdut.xcore.gp)={vdd-0.65} v(xdut.xcore.gn)=0.7 v(xdut.xcore.nb)=0.64 v(xdut.xcore.pb)={vdd-0.73}
 + v(xdut.xcore.ncas)=0.72 v(xdut.xcore.pcas)={vdd-0.87} v(xdut.xcore.nsense)=0.6 v(xdut.xcore.psense)={vdd-0.7} v(xdut.xcore.nab)=0.65
 + v(xdut.xcore.pab)={vdd-0.75} v(xdut.xcore.unbiased)=0 v(xdut.xcore.flagp)={vdd} v(xdut.xcore.flagn)=0 v(xdut.xcore.boost)=0.3

@@ -6,8 +6,9 @@ unity-gain loop phase margin with the boost held at its peak
 .include spice/atrestboost_core.spice
 .include spice/atrestboost.spice
 .options method=gear reltol=1e-5 abstol=1e-13
-* 1 TOhm from every node to ground lets source stepping find the operating point, which
-* gmin stepping and the transient fallback miss on the whole macro
+* 1 TOhm from every node to ground, under 4 pA a node, dates from when source stepping found
+* the operating point; the transient below finds it now, and without the shunt the point at tt
+* moves by 0.2 percent in supply current
 .options rshunt=1e12
 * the analysis keeps the operating point that it used, so the check below reads that point
 * and the transient that finds it runs once
@@ -39,7 +40,8 @@ vstimulus inn out dc 0 ac 1
 xdut vdd 0 inp inn sensep sensen out ibias speed atrestboost_core
 cload out 0 {cload}
 
-* the regulated point, so the operating point never depends on how source stepping ends
+* nodesets at the regulated point; the transient below finds the operating point, and the post
+* refuses one that does not regulate
 .nodeset v(out)={vdd/2} v(xdut.gp)={vdd-0.65} v(xdut.gn)=0.7 v(xdut.nb)=0.64 v(xdut.pb)={vdd-0.73}
 + v(xdut.ncas)=0.72 v(xdut.pcas)={vdd-0.87} v(xdut.nsense)=0.6 v(xdut.psense)={vdd-0.7} v(xdut.nab)=0.65
 + v(xdut.pab)={vdd-0.75} v(xdut.unbiased)=0

@@ -1,7 +1,7 @@
 output excursion at rest for a speed change each way
 .param vdd=3.3
 .param powerup=10u
-* each window holds the whole range ramp, which takes about 130 us to the fast range
+* each window holds the whole range ramp, which comes within 1 percent of vdd 166 us after a change to fast
 .param rest=400u window=200u
 .param to_fast={rest} to_lowpower={rest + window} stop={rest + 2*window}
 .param maxstep={window/1000}
@@ -34,8 +34,8 @@ cload out 0 100p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(speed_drive) v(out)
+save v(speed_drive) v(inp) v(out)
 run
-wrdata toggle.dat v(speed_drive) v(out)
+wrdata toggle.dat v(speed_drive) v(inp) v(out)
 .endc
 .end

@@ -133,9 +133,11 @@ the first cut's findings are listed there with the locked ones.
      - A settle or wake-up data file whose output stays at 0.2 V gives a settling time of 0, and
        an empty netlist passed the wake-up row.
      - high
-     - Every settling post fails when a window's final output lies more than 10 mV from its
-       drive, or after a kick from its level before the kick (measure::check_rest).
-     - tests settle-1.4, wakeup-1.4, wakeup-1.5, release-1.3, bias_order-1.2 and check_rest-1.x.
+     - Every settling post, the toggle post and the dead-zone sweep fail when a window's final
+       output lies more than 10 mV from its drive, or after a kick from its level before the
+       kick (measure::check_rest).
+     - tests settle-1.4, wakeup-1.4, wakeup-1.5, release-1.3, bias_order-1.2, toggle-1.4,
+       deadzone-1.5, core_rest-1.2 and check_rest-1.x.
    * - R10
      - With PDK_ROOT unset, or one mistyped symbol, the leaf netlists lose devices and the
        build passes.

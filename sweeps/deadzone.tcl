@@ -19,6 +19,7 @@ set worst 0.0
 foreach start $edges end $ends {
     set tail [expr {($end - $start) / 50}]
     set size [expr {abs([measure::value_at $times $drive $end] - [measure::value_at $times $drive [expr {$start - 1e-9}]])}]
+    measure::check_rest $times $out $end $tail [measure::value_at $times $drive $end] 10e-3
     set boosted [expr {[measure::last_above $times $supply $start $end [expr {2 * $rest}]] > 0}]
     set settle [expr {[measure::settle_time $times $out $start $end 2e-3 $tail] * 1e6}]
     puts [format "step %5.1f mV: %s, settles in %.2f us" [expr {$size * 1e3}] [expr {$boosted ? "boosted" : "unboosted"}] $settle]

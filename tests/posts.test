@@ -20,10 +20,10 @@ proc write_table {path names columns} {
 }
 
 # runs a post script on a run folder; returns its exit code and output
-proc post {bench directory} {
+proc post {bench directory {folder benches}} {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $directory
-    set code [catch {exec tclsh [file join $::root benches $bench.tcl] 2>@1} output]
+    set code [catch {exec tclsh [file join $::root $folder $bench.tcl] 2>@1} output]
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
     return [list $code $output]
@@ -464,7 +464,7 @@ proc toggle_data {path {first_up 1}} {
         }
         lappend out $level
     }
-    write_table $path {time v(speed_drive) v(out)} [list $times $speed $out]
+    write_table $path {time v(speed_drive) v(inp) v(out)} [list $times $speed [lrepeat [llength $times] 1.65] $out]
 }
 
 test toggle-1.1 {dip to fast and rise back, each from its own edge} -setup {
@@ -486,6 +486,17 @@ test toggle-1.2 {a first change to the low-power range fails} -setup {
 } -cleanup {
     removeDirectory run
 } -result {1 1}
+
+test toggle-1.4 {stuck output} -setup {
+    set directory [makeDirectory run]
+    toggle_data [file join $directory toggle.dat]
+    stick_output [file join $directory toggle.dat] 0.2
+} -body {
+    lassign [post toggle $directory] code output
+    list $code [string match "*output rests at 0.2000 V*" $output] [regexp -line {^\w+ = } $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1 0}
 
 test toggle-1.3 {no data file} -setup {
     set directory [makeDirectory run]
@@ -651,6 +662,190 @@ test operating_point-2.2 {the gain post fails without its operating point} -setu
 } -body {
     lassign [post gain $directory] code output
     list $code [string match "*the run wrote no op.dat*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
+
+# core at rest: output at its input, 4 uA drawn
+
+proc core_rest_data {path {level 1.6502}} {
+    set times [grid 400e-6 1e-6]
+    set count [llength $times]
+    write_table $path {time v(inp) v(out) supply} \
+        [list $times [lrepeat $count 1.65] [lrepeat $count $level] [lrepeat $count 4e-6]]
+}
+
+test core_rest-1.1 {known supply current} -setup {
+    set directory [makeDirectory run]
+    core_rest_data [file join $directory core_rest.dat]
+} -body {
+    lassign [post core_rest $directory] code output
+    list $code [near [figure $output supply_ua] 4 1e-6]
+} -cleanup {
+    removeDirectory run
+} -result {0 1}
+
+test core_rest-1.2 {output at a rail fails} -setup {
+    set directory [makeDirectory run]
+    core_rest_data [file join $directory core_rest.dat] 3.3
+} -body {
+    lassign [post core_rest $directory] code output
+    list $code [string match "*output rests at 3.3000 V*" $output] [regexp -line {^\w+ = } $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1 0}
+
+test core_rest-1.3 {no data file} -setup {
+    set directory [makeDirectory run]
+} -body {
+    lassign [post core_rest $directory] code output
+    list $code [string match "*the run wrote no core_rest.dat*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
+
+# dead zone: steps of 10 to 62 mV away from 0.3 V and back, 50 us apart, settling with 2 us;
+# steps of 30 mV and more draw the boost; settling counts from the last sample before each step
+
+proc deadzone_data {path {slow {}} {count 28} {stuck 0}} {
+    set rest 100e-6
+    set dwell 50e-6
+    set times [grid [expr {$rest + $count * $dwell}] 0.05e-6]
+    set drive {}
+    set out {}
+    set supply {}
+    foreach time $times {
+        set step [expr {$time < $rest ? -1 : min($count - 1, int(floor(($time - $rest) / $dwell + 1e-9)))}]
+        if {$step < 0} {
+            lappend drive 0.3
+            lappend out 0.3
+            lappend supply 4e-6
+            continue
+        }
+        set size [expr {(10 + 4 * ($step / 2)) * 1e-3}]
+        set level [expr {$step % 2 == 0 ? 0.3 + $size : 0.3}]
+        set before [expr {$step % 2 == 0 ? 0.3 : 0.3 + $size}]
+        set since [expr {$time - $rest - $step * $dwell}]
+        set tau [expr {$step in $slow ? 5e-6 : 2e-6}]
+        lappend drive $level
+        lappend out [expr {$stuck ? 0.2 : $level + ($before - $level) * exp(-$since / $tau)}]
+        lappend supply [expr {$size >= 0.03 ? 4e-6 + 40e-6 * exp(-$since / 10e-6) : 4e-6}]
+    }
+    write_table $path {time v(drive) v(out) supply} [list $times $drive $out $supply]
+}
+
+test deadzone-1.1 {largest unboosted step and its settling} -setup {
+    set directory [makeDirectory run]
+    deadzone_data [file join $directory deadzone.dat]
+} -body {
+    lassign [post deadzone $directory sweeps] code output
+    list $code [near [figure $output largest_unboosted_mv] 26 1e-3] \
+        [near [figure $output worst_unboosted_us] [expr {2 * log(13)}] 0.1]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 1}
+
+test deadzone-1.2 {a slow small step is the worst} -setup {
+    set directory [makeDirectory run]
+    deadzone_data [file join $directory deadzone.dat] {1}
+} -body {
+    lassign [post deadzone $directory sweeps] code output
+    list $code [near [figure $output largest_unboosted_mv] 26 1e-3] \
+        [near [figure $output worst_unboosted_us] [expr {5 * log(5)}] 0.1]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 1}
+
+test deadzone-1.3 {a boosted slow step is not counted} -setup {
+    set directory [makeDirectory run]
+    deadzone_data [file join $directory deadzone.dat] {27}
+} -body {
+    lassign [post deadzone $directory sweeps] code output
+    list $code [near [figure $output worst_unboosted_us] [expr {2 * log(13)}] 0.1]
+} -cleanup {
+    removeDirectory run
+} -result {0 1}
+
+test deadzone-1.4 {a missing step fails} -setup {
+    set directory [makeDirectory run]
+    deadzone_data [file join $directory deadzone.dat] {} 27
+} -body {
+    lassign [post deadzone $directory sweeps] code output
+    list $code [string match "*expected 28 steps, found 27*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
+
+test deadzone-1.5 {stuck output} -setup {
+    set directory [makeDirectory run]
+    deadzone_data [file join $directory deadzone.dat] {} 28 1
+} -body {
+    lassign [post deadzone $directory sweeps] code output
+    list $code [string match "*output rests at 0.2000 V*" $output] [regexp -line {^\w+ = } $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1 0}
+
+test deadzone-1.6 {garbled data file} -setup {
+    set directory [makeDirectory run]
+    file copy [file join $root tests cases garbled.dat] [file join $directory deadzone.dat]
+} -body {
+    lindex [post deadzone $directory sweeps] 0
+} -cleanup {
+    removeDirectory run
+} -result 1
+
+# hand-over: ramp from 0.3 to 3.0 V, NMOS tail off below 0.45 V, PMOS tail off above 2.75 V
+
+proc handover_data {path {nmos 0.45} {pmos 2.75}} {
+    set drive {}
+    set nmos_tail {}
+    set pmos_tail {}
+    for {set i 0} {$i <= 2700} {incr i} {
+        set level [expr {0.3 + $i * 1e-3}]
+        lappend drive $level
+        lappend nmos_tail [expr {50e-9 / (1 + exp(-($level - $nmos) / 0.02))}]
+        lappend pmos_tail [expr {100e-9 / (1 + exp(-($pmos - $level) / 0.02))}]
+    }
+    set times [grid 2.7e-3 1e-6]
+    write_table $path {time v(drive) nmos_tail pmos_tail} [list $times $drive $nmos_tail $pmos_tail]
+}
+
+test handover-1.1 {each tail falls to half at its own level} -setup {
+    set directory [makeDirectory run]
+    handover_data [file join $directory handover.dat]
+} -body {
+    lassign [post handover $directory sweeps] code output
+    list $code [near [figure $output nmos_handover_v] 0.45 2e-3] [near [figure $output pmos_handover_v] 2.75 2e-3]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 1}
+
+test handover-1.2 {levels moved the other way} -setup {
+    set directory [makeDirectory run]
+    handover_data [file join $directory handover.dat] 0.6 2.4
+} -body {
+    lassign [post handover $directory sweeps] code output
+    list $code [near [figure $output nmos_handover_v] 0.6 2e-3] [near [figure $output pmos_handover_v] 2.4 2e-3]
+} -cleanup {
+    removeDirectory run
+} -result {0 1 1}
+
+test handover-1.3 {a tail that never falls fails} -setup {
+    set directory [makeDirectory run]
+    handover_data [file join $directory handover.dat] -1.0
+} -body {
+    lassign [post handover $directory sweeps] code output
+    list $code [string match "*nmos tail never falls*" $output]
+} -cleanup {
+    removeDirectory run
+} -result {1 1}
+
+test handover-1.4 {no data file} -setup {
+    set directory [makeDirectory run]
+} -body {
+    lassign [post handover $directory sweeps] code output
+    list $code [string match "*the run wrote no handover.dat*" $output]
 } -cleanup {
     removeDirectory run
 } -result {1 1}

@@ -287,4 +287,4 @@ T {discharges the ramp at 50 nA} 3060 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 1000 0 0 {name=Cramp model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 970 0 0 {name=l224 lab=fastramp}
 C {lab_pin.sym} 3000 1030 0 0 {name=l225 lab=vss}
-T {every range switch follows this ramp, about 45 us to the switch thresholds and 130 us to its end on a change to fast, twice as fast back, so the segments move slowly enough for the loop to follow; 30 um is the largest unit that the layout generator draws} 3060 990 0 0 0.2 0.2 {}
+T {every range switch follows this ramp, about 40 us to the switch thresholds and 166 us to within 1 percent of vdd on a change to fast, twice as fast back, so the segments move slowly enough for the loop to follow; 30 um is the largest unit that the layout generator draws} 3060 990 0 0 0.2 0.2 {}

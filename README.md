@@ -32,9 +32,10 @@ minimum-current selector and the floating current summation.
 atrestboost_bias turns ibias into the bias lines of both ranges. It senses whether ibias is
 present: until it is, the line unbiased holds the boost off and clamps both output gates and
 both class-AB gate lines off, so the macro draws no crowbar current in either order of supply
-and bias. A change of the speed pin moves the range lines along one slow ramp, which reaches the
-fast range about 130 us after the change and returns in about half that, so a speed change at
-rest leaves the output within 2 mV. Each sense branch of atrestboost_mcs carries a standing
+and bias. A change of the speed pin moves the range lines along one slow ramp, charged at 25 nA and
+discharged at 50 nA, which reaches three quarters of the supply 125 us after a change to the
+fast range and falls to a quarter 66 us after the change back (scratch run of the toggle deck on
+the extracted core at tt), so a speed change at rest leaves the output within 2 mV. Each sense branch of atrestboost_mcs carries a standing
 bleed, and the PMOS pair's comparator nodes are clamped at two diode drops, so a sense pair that
 starves near a rail still releases its flag soon after the loop settles.
 
