@@ -115,7 +115,7 @@ the first cut's findings are listed there with the locked ones.
      - The project's own row release_rail (release after settling at a rail over that at
        mid-supply, at most 1.2) and release_lp and release_fast (at most 160 and 30 us, which
        hold the slow decay of R16), each range, every corner (benches/release.sp); release_rail
-       is at most 1.03 on the extracted core.
+       is at most 1.03 on the extracted core in the sign-off run.
    * - R8
      - The wake-up bench's 18 mV steps at the dead-zone edge stay unboosted with room to spare;
        at ss_hot near 0.3 V steps up to about 34 mV might stay unboosted and reach 40 us.
@@ -151,10 +151,12 @@ the first cut's findings are listed there with the locked ones.
      - medium
      - Every range switch follows one internal ramp on a 30 x 30 um capacitor, charged at 25 nA
        and discharged at 50 nA, so the segments change over tens of microseconds and the loop
-       follows. At 50 nA both ways the change to fast missed at ss_hot (2.15 mV); the
-       fast-range benches rest 200 us, until the slower ramp has finished.
+       follows. At 50 nA both ways the change to fast missed at ss_hot (2.15 mV, toggle bench
+       on the extracted core); the fast-range benches rest 200 us, until the slower ramp has
+       finished.
      - The project's own rows toggle_to_fast and toggle_to_lowpower, at most 2 mV, every corner
-       (benches/toggle.sp): at most 1.48 and 1.36 mV (ss_hot) on the extracted core.
+       (benches/toggle.sp): at most 1.48 and 1.36 mV (ss_hot) on the extracted core in the
+       sign-off run.
    * - R12
      - At ss_cold idle the NMOS fold drains have 81 mV.
      - low
@@ -169,9 +171,9 @@ the first cut's findings are listed there with the locked ones.
      - low
      - Out of reach with the present range switching after three recorded attempts
        (doc/failures.rst): the NMOS mirror at four times the area moved the output by 10 mV on
-       a speed change before the ramp, and by 4.03 and 5.38 mV at ss_hot with it; the PMOS
-       mirror at four times the area left the AC benches without an operating point. Both stay
-       as they were; the offset row holds.
+       a speed change before the ramp, and by 4.03 and 5.38 mV at ss_hot with it (scratch runs
+       of the toggle deck on the schematic); the PMOS mirror at four times the area left the AC
+       benches without an operating point. Both stay as they were; the offset row holds.
      - offset at 30 samples in the sign-off run and at 300 samples in `make mismatch`; listed
        in signoff/pending as fold_mirror_area with its best figure.
    * - R14
@@ -194,7 +196,8 @@ the first cut's findings are listed there with the locked ones.
        slowly.
      - high
      - The decay leak is four devices in series, so the boost decays four times more slowly
-       and the drift stays under 1 mV. The benches rest 400 us (low power) before a step.
+       and the drift stays under 1 mV (0.69 mV at tt, scratch run of the settle deck with the
+       load on the schematic). The benches rest 400 us (low power) before a step.
      - The project's own rows settle_load_lp_rise and fall and settle_load_fast_rise and fall,
        against the settle rows' limits, every corner (the rload case of benches/settle.sp).
    * - R17
