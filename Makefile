@@ -4,7 +4,7 @@ CELLS := atrestboost_bias atrestboost_gm atrestboost_output atrestboost_mcs atre
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout rules picture wakeup test crossings deadzone handover mismatch
+.PHONY: all netlists layout rules picture wakeup test model plots crossings deadzone handover mismatch
 
 all: wakeup
 
@@ -46,6 +46,16 @@ wakeup: layout
 
 test: netlists layout
 	@tclsh tests/run.tcl $(CONFIGS)
+
+model:
+	SIGNOFF_DIR=build/model tclsh model/testbench.tcl
+
+# datasheet curves from benches at tt; the schematics and the layout as pictures
+plots: layout
+	tclsh doc/plots.tcl
+	for cell in $(CELLS); do sh xschem/picture.sh $$cell doc/img/$$cell.png || exit 1; done
+	sh xschem/picture.sh atrestboost doc/img/atrestboost_symbol.png
+	klayout -zz -r layout/picture.py -rd gds=build/layout/atrestboost_core.gds -rd png=doc/img/layout.png
 
 # sweeps outside sign-off; doc/corners.rst records their results
 crossings: layout

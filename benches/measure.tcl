@@ -308,6 +308,47 @@ proc measure::last_above {times values edge end limit} {
     return 0.0
 }
 
+# settling of a rising then a falling input step, each to 2 mV of the output's own final value;
+# an output that rests more than 10 mV from its input has not settled
+proc measure::step_settling {times drive out} {
+    set edges [edges $times $drive]
+    if {[llength $edges] != 2} {
+        error "expected a rising and a falling edge, found [llength $edges]"
+    }
+    lassign $edges rise fall
+    if {[value_at $times $drive $fall] <= [value_at $times $drive $rise]} {
+        error "the first edge does not rise"
+    }
+    set end [lindex $times end]
+    set tail [expr {($end - $fall) / 50}]
+    check_rest $times $out $fall $tail [value_at $times $drive $fall] 10e-3
+    check_rest $times $out $end $tail [value_at $times $drive $end] 10e-3
+    return [list [settle_time $times $out $rise $fall 2e-3 $tail] [settle_time $times $out $fall $end 2e-3 $tail]]
+}
+
+# first time after start at which values pass level in the direction given, rise or fall
+proc measure::crossing {times values start level direction} {
+    check_scale $times $values
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    if {$start < [lindex $times 0] || $start >= [lindex $times end]} {
+        error "start $start lies outside the data"
+    }
+    set sign [expr {$direction eq "rise" ? 1 : -1}]
+    set first [lsearch -sorted -real -bisect $times $start]
+    for {set i [expr {max($first, 0)}]} {$i < [llength $times] - 1} {incr i} {
+        set v0 [expr {$sign * ([lindex $values $i] - $level)}]
+        set v1 [expr {$sign * ([lindex $values $i+1] - $level)}]
+        if {$v0 < 0 && $v1 >= 0} {
+            set t0 [lindex $times $i]
+            set t1 [lindex $times $i+1]
+            return [expr {max($start, $t0 + ($t1 - $t0) * double(-$v0) / ($v1 - $v0))}]
+        }
+    }
+    error "no $direction through $level after $start"
+}
+
 # a point where the loop does not regulate, or the boost sits in the wrong state, gives
 # figures that mean nothing, so the bench fails on it
 proc measure::check_operating_point {pairs boosted} {

@@ -1,5 +1,5 @@
 settle of the follower on a 1.0 V step up and down
-.param vdd=3.3 speed=0
+.param vdd=3.3 speed=0 cload=100p
 * resistive load to mid-supply beside the 100 pF, open unless a row sets it
 .param rload=1e15
 .param powerup=10u
@@ -31,7 +31,7 @@ vdrive drive 0 pwl(0 1.15 {rise} 1.15 {rise + 10n} 2.15 {fall} 2.15 {fall + 10n}
 rsource drive inp 1k
 
 xdut vdd 0 inp out out ibias speed atrestboost
-cload out 0 100p
+cload out 0 {cload}
 rload out mid {rload}
 vmid mid 0 {vdd/2}
 
@@ -41,8 +41,9 @@ vmid mid 0 {vdd/2}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(drive) v(out)
+* the supply current is for the datasheet's settling plot
+save v(drive) v(out) i(vsupply)
 run
-wrdata settle.dat v(drive) v(out)
+wrdata settle.dat v(drive) v(out) i(vsupply)
 .endc
 .end

@@ -248,3 +248,10 @@ The fast-range rest power (114 to 210 uW) is printed but judged by no row, becau
 specification's power limit is the low-power range's. At 0.3 V the offset sigma keeps 0.6 mV of
 margin; the larger summing mirrors of the plan (signoff/pending, fold_mirror_area) would widen it.
 The sign-off run itself draws 30 samples on the extracted core, where 0.3 V gives 1.99 mV.
+
+`make plots` draws the datasheet's offset histogram from a second set of the same 300 fast-range
+samples at 0.3, 1.65 and 3.0 V on the schematic (`signoff sim signoff/atrestboost.toml offset
+--samples 300 --schematic --at vcm=0.3,1.65,3.0 --at speed=1`, into build/plots/mismatch).
+893 of the 900 runs gave their figures: 7 stopped about 5.9 us into the power-up with a time step
+too small at ibias (doc/failures.rst). Over the samples that ran, the offset sigma is 2.39 mV
+(298 samples, 0.3 V), 1.25 mV (296, 1.65 V) and 1.77 mV (299, 3.0 V).

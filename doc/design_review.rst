@@ -73,9 +73,14 @@ the first cut's findings are listed there with the locked ones.
        not be caught.
      - medium
      - The planted fault that moves the model is the FCS output written once instead of
-       repeated eight times.
-     - Not built yet: the model and its fault come with the model, and stand in
-       signoff/pending.
+       repeated eight times (tests/faults/fcs_output_once.patch, schematic and layout). On the
+       drawn core it still settles the fast step in 6.70 to 9.54 us (ss_hot; the settle bench
+       through `signoff sim` on a patched copy, extracted, every corner), inside the
+       locked 10 us, so the fault is aimed at the project's own rows that hold the plan's
+       budget of 5 us, which the core meets with at most 3.14 us (ss_cold).
+     - Fault entries fcs_output_once (fails settle_fast_budget_rise) and
+       fcs_output_once_model (fails model_settle_fast_rise, the model's own settling with the
+       parameters that model/compare.tcl extracts from the faulty core).
    * - S1
      - The output cell shares nb and pb with the gm cell, which scale 8 times, while the
        output current must scale 12 to 16 times in the fast range. With lines that scale 8

@@ -342,3 +342,31 @@ core with the comparator clamps, before the AC benches took 0.5 us steps, ran al
 simulations through and took 23 minutes on 8 cores, 1269 s of them the simulations (10000
 CPU-seconds, 2930 of them the offset runs) and 92 s the fault. .ci/run on a clean clone of the
 finished core took 26 minutes on 8 cores (1558 s, 1381 s of them the simulations).
+
+Model settling off by up to 20 percent
+--------------------------------------
+
+The first real-number model took one boost for everything: the slew current, the input gm and
+nothing else, with the output pole at its rest. On the fast-range step at tt it settled in
+2.80 us against the transistors' 2.47 us (13 percent) and rang by 14 mV at the end of the slew,
+because the boosted loop crossed over next to the fixed output pole (model/compare.tcl at tt,
+extracted core). The supply current showed why: with the boost held it rises from 51 to about
+320 uA, far more than the tails take, because the boost also raises the output stage's current.
+A load step with the sense pairs held apart gave the output gm 3.4 times its rest, and with that
+second pole the model settled 9 percent early at tt and 20 percent early on the rise at ss_cold
+(2.52 against 3.14 us), where the transistors approach their final value more slowly than the
+boosted gm predicted. A 10 mV step with the sense pairs held apart showed why: the input gm rises
+5.1 times while the slew current rises 8.2 times, since the boosted pairs leave weak inversion.
+With that gm boost as its own parameter the model is within 0.4 percent at tt and 13.7 percent
+at worst (rise at ss_cold, where the transistors rise 12 percent slower than they fall and the
+model is symmetric), against the specification's 15 percent (model/compare.tcl at every corner).
+
+Time step too small at ibias in the mismatch plot
+-------------------------------------------------
+
+The 900 schematic runs of the offset histogram (300 samples at 0.3, 1.65 and 3.0 V, fast range,
+`make plots`) lost 7 to a time step too small at ibias about 5.9 us into the power-up, while
+ibias is still zero and the supply ramps (samples 144 and 174 at 0.3 V, 13, 81, 94 and 283 at
+1.65 V, 192 at 3.0 V). The sign-off run's 30 samples on the extracted core ran through. Nothing
+was changed for this: the histogram holds the 296 to 299 samples that ran at each level and says
+so.

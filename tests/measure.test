@@ -591,6 +591,39 @@ test operating_point-1.9 {a missing value fails} -body {
     measure::check_operating_point [dict remove [regulated] flagn] 0
 } -returnCodes error -result {the operating point has no flagn}
 
+# crossing
+
+test crossing-1.1 {a first-order rise passes 63 percent after one time constant} {
+    set times [grid 0 10e-6 1e-9]
+    set values [exponential $times 1e-6 1.0 0.5 0.8e-6]
+    near [expr {[measure::crossing $times $values 1e-6 [expr {1.0 + 0.632 * 0.5}] rise] - 1e-6}] 0.8e-6 5e-9
+} 1
+
+test crossing-1.2 {a fall through the same level is found only when asked for a fall} -body {
+    set times [grid 0 10e-6 1e-9]
+    set values [exponential $times 1e-6 1.0 0.5 0.8e-6]
+    measure::crossing $times $values 1e-6 1.316 fall
+} -returnCodes error -result {no fall through 1.316 after 1e-6}
+
+test crossing-1.3 {a falling step is timed from its own start} {
+    set times [grid 0 10e-6 1e-9]
+    set values [exponential $times 2e-6 2.0 -1.0 0.25e-6]
+    near [expr {[measure::crossing $times $values 0 1.5 fall] - 2e-6}] [expr {0.25e-6 * log(2)}] 3e-9
+} 1
+
+test crossing-1.4 {the first of two passes is taken} {
+    set times {0 1 2 3 4}
+    measure::crossing $times {0 2 0 2 0} 0 1.0 rise
+} 0.5
+
+test crossing-1.5 {a direction other than rise or fall fails} -body {
+    measure::crossing {0 1} {0 1} 0 0.5 up
+} -returnCodes error -result {direction must be rise or fall, not up}
+
+test crossing-1.6 {a start outside the data fails} -body {
+    measure::crossing {0 1} {0 1} 2 0.5 rise
+} -returnCodes error -result {start 2 lies outside the data}
+
 cleanupTests
 
 file delete -force [temporaryDirectory]

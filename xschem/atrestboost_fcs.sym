@@ -31,4 +31,3 @@ L 4 80 0 100 0 {}
 T {boost} 75 -6 0 1 0.2 0.2 {}
 T {@symname} -40 125 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
-T {typed out by xschem/atrestboost_fcs.py} -80 140 0 0 0.1 0.1 {}

@@ -4,150 +4,217 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} 40 40 0 0 {name=p1 lab=vdd}
-C {ipin.sym} 40 60 0 0 {name=p2 lab=vss}
-C {ipin.sym} 40 80 0 0 {name=p3 lab=inp}
-C {ipin.sym} 40 100 0 0 {name=p4 lab=inn}
-C {ipin.sym} 40 120 0 0 {name=p5 lab=nb}
-C {ipin.sym} 40 140 0 0 {name=p6 lab=pb}
-C {ipin.sym} 40 160 0 0 {name=p7 lab=ncas}
-C {ipin.sym} 40 180 0 0 {name=p8 lab=pcas}
-C {opin.sym} 120 40 0 0 {name=p9 lab=gp}
-C {opin.sym} 120 60 0 0 {name=p10 lab=gn}
-T {summing mirror and cascodes} 200 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=M5 l=2.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 100 0 0 {name=l1 lab=mirror_top}
-C {lab_pin.sym} 320 70 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 320 100 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 320 130 0 1 {name=l4 lab=top_left}
-T {100 um2; 400 um2 left ngspice without an operating point of the ac benches} 360 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 100 0 0 {name=M6 l=2.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 100 0 0 {name=l5 lab=mirror_top}
-C {lab_pin.sym} 720 70 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 720 100 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 720 130 0 1 {name=l8 lab=top_right}
-T {matches M5} 760 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=M7 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 250 0 0 {name=l9 lab=pcas}
-C {lab_pin.sym} 320 220 0 1 {name=l10 lab=top_left}
-C {lab_pin.sym} 320 250 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 320 280 0 1 {name=l12 lab=mirror_top}
-T {cascode, low ic at 1.6 uA boosted fast} 360 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 250 0 0 {name=M8 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 250 0 0 {name=l13 lab=pcas}
-C {lab_pin.sym} 720 220 0 1 {name=l14 lab=top_right}
-C {lab_pin.sym} 720 250 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 720 280 0 1 {name=l16 lab=gp}
-T {matches M7} 760 240 0 0 0.2 0.2 {}
-T {floating current source} 200 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=Mfloatn l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 400 0 0 {name=l17 lab=float_n}
-C {lab_pin.sym} 320 370 0 1 {name=l18 lab=mirror_top}
-C {lab_pin.sym} 320 400 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 320 430 0 1 {name=l20 lab=mirror_bottom}
-T {1/4 of its stack device, left branch near iref/2} 360 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 520 0 0 {name=Mfloatp l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 520 0 0 {name=l21 lab=float_p}
-C {lab_pin.sym} 320 490 0 1 {name=l22 lab=mirror_top}
-C {lab_pin.sym} 320 520 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 320 550 0 1 {name=l24 lab=mirror_bottom}
-T {1/4 of its stack device} 360 510 0 0 0.2 0.2 {}
-T {fold mirror and cascodes} 200 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 680 0 0 {name=M11 l=0.5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 680 0 0 {name=l25 lab=ncas}
-C {lab_pin.sym} 320 650 0 1 {name=l26 lab=mirror_bottom}
-C {lab_pin.sym} 320 680 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 320 710 0 1 {name=l28 lab=bottom_left}
-T {cascode; 24 um gives 100 mV of fold margin at idle at ss_cold, and wider ones let the impact-ionisation current of the class-AB pair outweigh the output conductance at gn at ff_hot; short l for the same reason} 360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 680 0 0 {name=M12 l=0.5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 680 0 0 {name=l29 lab=ncas}
-C {lab_pin.sym} 720 650 0 1 {name=l30 lab=gn}
-C {lab_pin.sym} 720 680 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 720 710 0 1 {name=l32 lab=bottom_right}
-T {matches M11} 760 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 830 0 0 {name=M9 l=5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 830 0 0 {name=l33 lab=mirror_bottom}
-C {lab_pin.sym} 320 800 0 1 {name=l34 lab=bottom_left}
-C {lab_pin.sym} 320 830 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 320 860 0 1 {name=l36 lab=vss}
-T {120 um2, ic under 2 at 3.2 uA; four times the area slows the mirror and moves the output by 10 mV on a speed change} 360 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 830 0 0 {name=M10 l=5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 830 0 0 {name=l37 lab=mirror_bottom}
-C {lab_pin.sym} 720 800 0 1 {name=l38 lab=bottom_right}
-C {lab_pin.sym} 720 830 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 720 860 0 1 {name=l40 lab=vss}
-T {matches M9} 760 820 0 0 0.2 0.2 {}
-T {input pairs} 1100 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=M1 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 100 0 0 {name=l41 lab=inn}
-C {lab_pin.sym} 1220 70 0 1 {name=l42 lab=top_left}
-C {lab_pin.sym} 1220 100 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1220 130 0 1 {name=l44 lab=tail_n}
-T {80 um2 for offset, weak inversion at idle} 1260 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=M2 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 100 0 0 {name=l45 lab=inp}
-C {lab_pin.sym} 1620 70 0 1 {name=l46 lab=top_right}
-C {lab_pin.sym} 1620 100 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1620 130 0 1 {name=l48 lab=tail_n}
-T {matches M1} 1660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=Mtailn l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 250 0 0 {name=l49 lab=nb}
-C {lab_pin.sym} 1420 220 0 1 {name=l50 lab=tail_n}
-C {lab_pin.sym} 1420 250 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1420 280 0 1 {name=l52 lab=vss}
-T {nb unit, one reference current} 1460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=Mtailp l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 400 0 0 {name=l53 lab=pb}
-C {lab_pin.sym} 1420 370 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 1420 400 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1420 430 0 1 {name=l56 lab=tail_p}
-T {pb unit, one reference current} 1460 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 550 0 0 {name=M3 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 550 0 0 {name=l57 lab=inn}
-C {lab_pin.sym} 1220 520 0 1 {name=l58 lab=tail_p}
-C {lab_pin.sym} 1220 550 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 1220 580 0 1 {name=l60 lab=bottom_left}
-T {80 um2 for offset, weak inversion at idle} 1260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 550 0 0 {name=M4 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 550 0 0 {name=l61 lab=inp}
-C {lab_pin.sym} 1620 520 0 1 {name=l62 lab=tail_p}
-C {lab_pin.sym} 1620 550 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1620 580 0 1 {name=l64 lab=bottom_right}
-T {matches M3} 1660 540 0 0 0.2 0.2 {}
-T {floating source bias stacks} 1100 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 730 0 0 {name=Mstackn0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 730 0 0 {name=l65 lab=pb}
-C {lab_pin.sym} 1220 700 0 1 {name=l66 lab=vdd}
-C {lab_pin.sym} 1220 730 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1220 760 0 1 {name=l68 lab=float_n}
-T {pb unit} 1260 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 860 0 0 {name=Mstackn2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 860 0 0 {name=l69 lab=float_n}
-C {lab_pin.sym} 1220 830 0 1 {name=l70 lab=float_n}
-C {lab_pin.sym} 1220 860 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1220 890 0 1 {name=l72 lab=stack_n}
-T {4 times Mfloatn} 1260 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 990 0 0 {name=Mstackn1 l=5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 990 0 0 {name=l73 lab=stack_n}
-C {lab_pin.sym} 1220 960 0 1 {name=l74 lab=stack_n}
-C {lab_pin.sym} 1220 990 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1220 1020 0 1 {name=l76 lab=vss}
-T {replica of M9} 1260 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 730 0 0 {name=Mstackp0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 730 0 0 {name=l77 lab=nb}
-C {lab_pin.sym} 1620 700 0 1 {name=l78 lab=float_p}
-C {lab_pin.sym} 1620 730 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1620 760 0 1 {name=l80 lab=vss}
-T {nb unit} 1660 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 860 0 0 {name=Mstackp2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 860 0 0 {name=l81 lab=float_p}
-C {lab_pin.sym} 1620 830 0 1 {name=l82 lab=stack_p}
-C {lab_pin.sym} 1620 860 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 1620 890 0 1 {name=l84 lab=float_p}
-T {4 times Mfloatp} 1660 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 990 0 0 {name=Mstackp1 l=2.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 990 0 0 {name=l85 lab=stack_p}
-C {lab_pin.sym} 1620 960 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 1620 990 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 1620 1020 0 1 {name=l88 lab=stack_p}
-T {replica of M5} 1660 980 0 0 0.2 0.2 {}
+T {input pairs} 60 -70 0 0 0.3 0.3 {}
+T {summing mirror, cascodes and floating source} 600 -70 0 0 0.3 0.3 {}
+T {floating source bias} 1240 -70 0 0 0.3 0.3 {}
+C {ipin.sym} 60 0 0 0 {name=p1 lab=vdd}
+C {ipin.sym} 60 760 0 0 {name=p2 lab=vss}
+C {ipin.sym} -40 280 0 0 {name=p3 lab=inp}
+C {ipin.sym} -40 300 0 0 {name=p4 lab=inn}
+C {ipin.sym} -40 320 0 0 {name=p5 lab=nb}
+C {ipin.sym} -40 340 0 0 {name=p6 lab=pb}
+C {ipin.sym} -40 360 0 0 {name=p7 lab=ncas}
+C {ipin.sym} -40 380 0 0 {name=p8 lab=pcas}
+C {opin.sym} 1180 250 0 0 {name=p9 lab=gp}
+C {opin.sym} 1180 410 0 0 {name=p10 lab=gn}
+N 60 0 260 0 {lab=vdd}
+N 260 0 740 0 {lab=vdd}
+N 740 0 1040 0 {lab=vdd}
+N 1040 0 1300 0 {lab=vdd}
+N 1300 0 1560 0 {lab=vdd}
+N 60 760 260 760 {lab=vss}
+N 260 760 740 760 {lab=vss}
+N 740 760 1040 760 {lab=vss}
+N 1040 760 1300 760 {lab=vss}
+N 1300 760 1560 760 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 80 0 1 {name=M5 l=2.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 740 80 740 50 {lab=vdd}
+N 740 50 740 0 {lab=vdd}
+T {100 um2; 400 um2 gave
+no op point in the ac benches} 640 56 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 80 0 0 {name=M6 l=2.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1040 80 1040 50 {lab=vdd}
+N 1040 50 1040 0 {lab=vdd}
+T {matches M5} 1140 56 0 0 0.2 0.2 {}
+N 780 80 890 80 {lab=mirror_top}
+N 890 80 1000 80 {lab=mirror_top}
+N 890 80 890 250 {lab=mirror_top}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 190 0 1 {name=M7 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 190 0 1 {name=l1 lab=pcas}
+N 740 190 645 190 {lab=vdd}
+C {lab_pin.sym} 645 190 0 0 {name=l2 lab=vdd}
+T {cascode, low ic at
+1.6 uA boosted fast} 730 224 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 190 0 0 {name=M8 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 190 0 0 {name=l3 lab=pcas}
+N 1040 190 1135 190 {lab=vdd}
+C {lab_pin.sym} 1135 190 0 1 {name=l4 lab=vdd}
+T {matches M7} 1050 226 0 0 0.2 0.2 {}
+N 740 110 740 125 {lab=top_left}
+N 740 125 740 160 {lab=top_left}
+N 1040 110 1040 145 {lab=top_right}
+N 1040 145 1040 160 {lab=top_right}
+N 740 220 740 250 {lab=mirror_top}
+N 740 250 890 250 {lab=mirror_top}
+C {lab_wire.sym} 860 250 0 0 {name=l5 lab=mirror_top}
+N 740 250 740 330 {lab=mirror_top}
+N 890 250 890 270 {lab=mirror_top}
+N 1040 220 1040 250 {lab=gp}
+N 1040 250 1180 250 {lab=gp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 910 300 0 1 {name=Mfloatn l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 890 300 795 300 {lab=vss}
+C {lab_pin.sym} 795 300 0 0 {name=l6 lab=vss}
+N 930 300 1260 300 {}
+T {1/4 of its stack device,
+left branch near iref/2} 955 308 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 360 0 1 {name=Mfloatp l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 740 360 645 360 {lab=vdd}
+C {lab_pin.sym} 645 360 0 0 {name=l7 lab=vdd}
+N 780 360 1520 360 {}
+T {1/4 of its stack device} 730 394 0 1 0.2 0.2 {}
+N 740 390 740 410 {lab=mirror_bottom}
+N 890 330 890 410 {lab=mirror_bottom}
+N 740 410 890 410 {lab=mirror_bottom}
+C {lab_wire.sym} 880 410 0 0 {name=l8 lab=mirror_bottom}
+N 740 410 740 430 {lab=mirror_bottom}
+N 890 410 890 660 {lab=mirror_bottom}
+N 1040 430 1040 410 {lab=gn}
+N 1040 410 1180 410 {lab=gn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 460 0 1 {name=M11 l=0.5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 460 0 1 {name=l9 lab=ncas}
+N 740 460 645 460 {lab=vss}
+C {lab_pin.sym} 645 460 0 0 {name=l10 lab=vss}
+T {cascode; 24 um gives
+100 mV fold margin at
+ss_cold; wider, or a
+longer l, lets the class-AB
+pair's impact ionisation
+outweigh gn at ff_hot} 730 545 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 460 0 0 {name=M12 l=0.5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 460 0 0 {name=l11 lab=ncas}
+N 1040 460 1135 460 {lab=vss}
+C {lab_pin.sym} 1135 460 0 1 {name=l12 lab=vss}
+T {matches M11} 1050 498 0 0 0.2 0.2 {}
+N 740 490 740 535 {lab=bottom_left}
+N 740 535 740 630 {lab=bottom_left}
+N 1040 490 1040 505 {lab=bottom_right}
+N 1040 505 1040 630 {lab=bottom_right}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 660 0 1 {name=M9 l=5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 740 660 740 690 {lab=vss}
+N 740 690 740 760 {lab=vss}
+T {120 um2, ic under 2 at 3.2 uA;
+four times the area slows the
+mirror and moves the output
+by 10 mV on a speed change} 750 694 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 660 0 0 {name=M10 l=5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1040 660 1040 690 {lab=vss}
+N 1040 690 1040 760 {lab=vss}
+T {matches M9} 1050 698 0 0 0.2 0.2 {}
+N 780 660 890 660 {lab=mirror_bottom}
+N 890 660 1000 660 {lab=mirror_bottom}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 420 0 0 {name=M1 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 420 0 0 {name=l13 lab=inn}
+N 120 420 215 420 {lab=vss}
+C {lab_pin.sym} 215 420 0 1 {name=l14 lab=vss}
+T {80 um2 for offset,
+weak inversion at idle} 130 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 420 0 1 {name=M2 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 420 0 1 {name=l15 lab=inp}
+N 400 420 305 420 {lab=vss}
+C {lab_pin.sym} 305 420 0 0 {name=l16 lab=vss}
+T {matches M1} 390 366 0 1 0.2 0.2 {}
+N 120 450 120 480 {}
+N 120 480 260 480 {}
+N 260 480 400 480 {}
+N 400 480 400 450 {}
+N 260 530 260 480 {}
+N 120 390 120 340 {lab=top_left}
+N 120 340 500 340 {lab=top_left}
+N 500 340 500 125 {lab=top_left}
+N 500 125 740 125 {lab=top_left}
+C {lab_wire.sym} 600 125 0 0 {name=l17 lab=top_left}
+N 400 390 400 360 {lab=top_right}
+N 400 360 530 360 {lab=top_right}
+N 530 360 530 145 {lab=top_right}
+N 530 145 1040 145 {lab=top_right}
+C {lab_wire.sym} 990 145 0 0 {name=l18 lab=top_right}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 560 0 0 {name=Mtailn l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 560 0 0 {name=l19 lab=nb}
+N 260 560 260 590 {lab=vss}
+N 260 590 260 760 {lab=vss}
+T {nb unit, one
+reference current} 360 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 80 0 0 {name=Mtailp l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 80 0 0 {name=l20 lab=pb}
+N 260 80 260 50 {lab=vdd}
+N 260 50 260 0 {lab=vdd}
+T {pb unit, one
+reference current} 360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=M3 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 200 0 0 {name=l21 lab=inn}
+N 120 200 215 200 {lab=vdd}
+C {lab_pin.sym} 215 200 0 1 {name=l22 lab=vdd}
+T {80 um2 for offset,
+weak inversion at idle} 130 236 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 1 {name=M4 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 200 0 1 {name=l23 lab=inp}
+N 400 200 305 200 {lab=vdd}
+C {lab_pin.sym} 305 200 0 0 {name=l24 lab=vdd}
+T {matches M3} 390 236 0 1 0.2 0.2 {}
+N 120 170 120 140 {}
+N 120 140 260 140 {}
+N 260 140 400 140 {}
+N 400 140 400 170 {}
+N 260 110 260 140 {}
+N 120 230 120 275 {lab=bottom_left}
+N 120 275 560 275 {lab=bottom_left}
+N 560 275 560 535 {lab=bottom_left}
+N 560 535 740 535 {lab=bottom_left}
+C {lab_wire.sym} 700 535 0 0 {name=l25 lab=bottom_left}
+N 400 230 400 255 {lab=bottom_right}
+N 400 255 590 255 {lab=bottom_right}
+N 590 255 590 505 {lab=bottom_right}
+N 590 505 1040 505 {lab=bottom_right}
+C {lab_wire.sym} 1000 505 0 0 {name=l26 lab=bottom_right}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 80 0 0 {name=Mstackn0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 80 0 0 {name=l27 lab=pb}
+N 1300 80 1300 50 {lab=vdd}
+N 1300 50 1300 0 {lab=vdd}
+T {pb unit} 1310 116 0 0 0.2 0.2 {}
+N 1300 110 1300 250 {}
+N 1300 250 1300 270 {}
+N 1260 300 1260 250 {}
+N 1260 250 1300 250 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 300 0 0 {name=Mstackn2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1300 300 1395 300 {lab=vss}
+C {lab_pin.sym} 1395 300 0 1 {name=l28 lab=vss}
+T {4 times Mfloatn} 1310 336 0 0 0.2 0.2 {}
+N 1300 330 1300 610 {}
+N 1300 610 1300 630 {}
+N 1260 660 1260 610 {}
+N 1260 610 1300 610 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 660 0 0 {name=Mstackn1 l=5u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1300 660 1300 690 {lab=vss}
+N 1300 690 1300 760 {lab=vss}
+T {replica of M9} 1310 696 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 660 0 0 {name=Mstackp0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 660 0 0 {name=l29 lab=nb}
+N 1560 660 1560 690 {lab=vss}
+N 1560 690 1560 760 {lab=vss}
+T {nb unit} 1570 696 0 0 0.2 0.2 {}
+N 1560 410 1560 630 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 360 0 0 {name=Mstackp2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1560 360 1655 360 {lab=vdd}
+C {lab_pin.sym} 1655 360 0 1 {name=l30 lab=vdd}
+N 1520 360 1520 410 {}
+N 1520 410 1560 410 {}
+N 1560 390 1560 410 {}
+T {4 times Mfloatp} 1570 396 0 0 0.2 0.2 {}
+N 1560 130 1560 330 {}
+N 1560 110 1560 130 {}
+N 1520 80 1520 130 {}
+N 1520 130 1560 130 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 80 0 0 {name=Mstackp1 l=2.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1560 80 1560 50 {lab=vdd}
+N 1560 50 1560 0 {lab=vdd}
+T {replica of M5} 1570 116 0 0 0.2 0.2 {}

@@ -10,7 +10,8 @@ small sense pairs with their own unboosted tails feed a rail-to-rail minimum-cur
 (MCS), and a floating current summation (FCS) injects a decaying current spike into the bias
 network while the input is out of balance. The technique follows Far, "Class AB Amplifier With
 Noise Reduction, Speed Boost, Gain Enhancement, and Ultra Low Power", sections on the
-minimum-current selector and the floating current summation.
+minimum-current selector and the floating current summation. The datasheet, with its electrical
+characteristics, curves, application notes and the model, is doc/datasheet.rst.
 
 ```
               ibias   speed
@@ -39,41 +40,15 @@ the extracted core at tt), so a speed change at rest leaves the output within 2 
 bleed, and the PMOS pair's comparator nodes are clamped at two diode drops, so a sense pair that
 starves near a rail still releases its flag soon after the loop settles.
 
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| vdd | supply | 3.0 to 3.6 V |
-| vss | ground | |
-| inp | input | non-inverting input, rail to rail |
-| inn | input | inverting input, tied to out in the follower |
-| out | output | class-AB output, 10 to 200 pF |
-| ibias | input | 250 nA into an NMOS diode, sourced from vdd; the output is held off while it is absent |
-| speed | input | low for the low-power range, high for the fast range, must be driven |
-
-## Cells and layout
-
-The five leaf cells are xschem schematics in xschem/ (atrestboost_mcs and atrestboost_fcs are
-typed out by the Python scripts beside them). spice/atrestboost_core.spice joins them and brings
-the sense inputs out as pins; spice/atrestboost.spice ties them to inp and inn.
-
-The core is drawn in Magic by layout/atrestboost_core.tcl, which sources one script a leaf
-(layout/atrestboost_bias.tcl and the others) and places them at explicit coordinates, with the
-kit's device generators and no router. It measures 282 x 283.5 um (79947 um2, printed by
-`signoff run signoff/atrestboost_core.toml` from the drawn layout). `make layout`
-writes build/layout/atrestboost_core.gds and the schematic netlist that LVS compares with it;
-layout/rules.drc is the project's own KLayout check of latch-up tie distance (LU.b) and
-wide-metal spacing, and `make picture` draws doc/img/layout.png.
-
-![drawn core](doc/img/layout.png)
-
 ## Results
 
 Every figure below comes from one `signoff run signoff/atrestboost.toml`, the one that .ci/run
 makes on a clean clone of this revision, on the extracted core (the drawn layout with its
 wiring capacitance) at the locked corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The
 worst-corner column gives the worst figure over the corners at which the row is run, and the
-corner that gave it. Offset and rest power are drawn from 30 mismatch samples at tt.
+corner that gave it. Offset and rest power are drawn from 30 mismatch samples at tt. The model
+rows compare the real-number model, with the parameters that model/compare.tcl takes from the
+extracted core at each corner, with the transistors on the same step.
 
 | Row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
 |---|---|---|---|---|
@@ -88,6 +63,7 @@ corner that gave it. Offset and rest power are drawn from 30 mismatch samples at
 | wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 30.0 us | 6.76 us | tt only |
 | staircase error (function) | at most 5 mV | 0.139 mV | 0.270 mV | 0.176 mV ss_hot / 0.270 mV tt |
 | start-up to 2 mV (startup) | at most 100 us | 20.5 us | 20.4 us | 23.6 / 23.4 us, ss_cold |
+| fast settling, model against transistors, rise / fall (model) | at most 15 % | | 0.35 / 0.16 % | 13.7 % ss_cold / 3.87 % ff_hot |
 | swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.58 / 1.90 mV | | 3.30 / 2.51 mV, ss_hot |
 | quiescent power (quiescent, stretch) | at most 15 uW | missed: 15.9 uW | | tt only |
 
@@ -113,14 +89,60 @@ The project's own rows hold the repairs of the design review and the margins of 
 | supply current without ibias (bias_order) | at most 1 uA | 0.014 uA | 0.014 uA | 0.017 / 0.018 uA, ff_hot |
 | settling after a late ibias (bias_order) | at most 100 us | 22.1 us | 22.0 us | 23.4 us ss_cold / 23.3 us ss_hot |
 | settling after a late supply (bias_order) | at most 100 us | 12.8 us | 12.5 us | 14.7 / 14.3 us, ss_hot |
+| fast step held to the plan's budget, rise / fall (settle) | at most 5 us | | 2.47 / 2.45 us | 3.14 us ss_cold / 2.93 us ss_hot |
+| the model's own fast step, rise / fall (model) | at most 5 us | | 2.46 / 2.46 us | 2.95 / 2.94 us, ss_hot |
+| failed checks of the model's testbench, of 37 (model_testbench) | 0 | 0 | | one run |
 
-Every part not yet built stands in signoff/pending with its reason: the real-number model and
-its rows model_rise and model_fall, the model-moving fault and the datasheet. So do the larger
-summing mirrors of the plan, which three recorded attempts showed out of reach with the present
-range switching (doc/failures.rst). At the supply and passive crossings every row holds
-(doc/corners.rst). The drawn core alone passes
-`signoff run signoff/atrestboost_core.toml` (DRC with the kit's KLayout deck, LVS, extraction
-and its supply current at rest at tt, ss_hot and ff_cold).
+The larger summing mirrors of the plan stand in signoff/pending, which three recorded attempts
+showed out of reach with the present range switching (doc/failures.rst). At the supply and
+passive crossings every row holds (doc/corners.rst). The drawn core alone passes `signoff run
+signoff/atrestboost_core.toml` (DRC with the kit's KLayout deck, LVS, extraction and its supply
+current at rest at tt, ss_hot and ff_cold). Three planted faults are caught: the Miller nulling
+resistor returned to vss fails pm_idle, the FCS output written once instead of eight times fails
+the fast step's budget on the transistors and on the model, and the input pair's two halves
+cross-wired in the layout fail LVS.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | |
+| inp | input | non-inverting input, rail to rail |
+| inn | input | inverting input, tied to out in the follower |
+| out | output | class-AB output, 10 to 200 pF |
+| ibias | input | 250 nA into an NMOS diode, sourced from vdd; the output is held off while it is absent |
+| speed | input | low for the low-power range, high for the fast range, must be driven |
+
+## Cells and layout
+
+The five leaf cells are xschem schematics in xschem/, drawn with wires in signal-flow order, with
+the reason for each size beside its device; xschem/atrestboost.sym is the macro's symbol.
+spice/atrestboost_core.spice joins the leaves and brings the sense inputs out as pins;
+spice/atrestboost.spice ties them to inp and inn.
+
+The core is drawn in Magic by layout/atrestboost_core.tcl, which sources one script a leaf
+(layout/atrestboost_bias.tcl and the others) and places them at explicit coordinates, with the
+kit's device generators and no router. It measures 282 x 283.5 um (79947 um2, printed by
+`signoff run signoff/atrestboost_core.toml` from the drawn layout). `make layout`
+writes build/layout/atrestboost_core.gds and the schematic netlist that LVS compares with it;
+layout/rules.drc is the project's own KLayout check of latch-up tie distance (LU.b) and
+wide-metal spacing, and `make picture` draws doc/img/layout.png.
+
+![drawn core](doc/img/layout.png)
+
+## Model
+
+model/atrestboost.sv is a real-number SystemVerilog model of the macro for the chip's
+simulations in Icarus Verilog: dead zone, flag delay, boost attack and decay, a slew limit at the
+boosted tail current over the Miller capacitance, a loop at gm over that capacitance and a
+second pole at the output, both ranges with the range ramp, the bias-present hold and the
+output's limits near the rails. Its ports are the symbol's, real where the pin is analog, with
+vdd and vss under USE_POWER_PINS. model/compare.tcl, the sign-off bench model, takes every
+parameter from simulations of the extracted core at the corner under test (model/parameters.sp,
+model/extraction.tcl), then runs the transistor follower (model/follower.sp) and the model
+(model/step.sv) on the same fast-range 1 V step. model/atrestboost_tb.sv is the model's own
+self-checking testbench, which `make model` and the sign-off bench model_testbench run.
 
 ## Use
 
@@ -132,12 +154,15 @@ and its supply current at rest at tt, ss_hot and ff_cold).
     make handover
     make crossings
     make mismatch
+    make model      # the model's own testbench in Icarus
+    make plots      # the datasheet's curves and pictures, doc/img
 
 `make test` ends with one line 'N passed, N failed'. It needs ngspice 45, xschem, Magic,
-KLayout, Tcl 8.6 with tcltest, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
+KLayout, Icarus Verilog (iverilog 12 or later, with -g2012), Tcl 8.6 with tcltest, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
 `signoff`, the project's sign-off command, which judges every bench against
 signoff/atrestboost.limits.toml and the drawn core against signoff/atrestboost_core.toml. Only
-a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+a last line of SIGNOFF PASS from `signoff run` is signed off. `make plots` needs gnuplot with
+its cairo terminals and xvfb-run as well, which CI does not use. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending with its reason, which .ci/run prints.
 
 doc/design_review.rst keeps the review findings with the test or run that covers each,
