@@ -9,13 +9,13 @@ low-power range it draws 4.8 uA from the supply, the 250 nA bias current include
 step raises its bias for as long as the loop is out of balance, so a 100 pF line such as the
 tuning voltage or a bias line of a duty-cycled radio synthesizer is back within 2 mV in 2.5 us
 (fast range) or 7.9 us (low-power range) after a 1 V step, and the supply current falls back to
-its rest within about 17 or 114 us at tt. The input and output swing from rail to rail. A speed pin
+within twice its rest about 17 or 114 us after settling at tt. The input and output swing from rail to rail. A speed pin
 chooses between the two ranges.
 
 A complementary-input folded-cascode transconductor drives a floating class-AB output stage
 (Monticelli) with Miller compensation. Two small sense pairs with their own unboosted tails watch
 the input for imbalance through a rail-to-rail minimum-current selector (MCS). When the imbalance
-leaves a dead zone of about 25 to 42 mV, the selector raises a flag and a floating current
+leaves a dead zone of about 23 to 42 mV, the selector raises a flag and a floating current
 summation (FCS) drives a boost current into the bias network, which multiplies the tail currents
 of the input stage and the reference currents of the output stage. When the flag drops the
 boost decays over about 12 us (fast) or 58 us (low power). The technique follows Far, "Class AB
@@ -130,11 +130,14 @@ output's own final value. Minimum and maximum are taken over the five corners of
 resistor, capacitor and bipolar corners that the limits file gives each). The typical column is
 tt. Every transistor figure comes from the extracted core (the drawn layout with its wiring
 capacitance) in the sign-off run that .ci/run makes (`signoff run signoff/atrestboost.toml`),
-except where the source column names another run. LP is the low-power range and F the fast range.
+except the model row, which compares the model with the transistors in the same run. LP is the
+low-power range and F the fast range. A limit marked own is the project's, not the
+specification's; the fast step is held both to the specification's 10 us and to the plan's
+budget of 5 us.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 8 8 8 8 16
+   :widths: 28 20 9 12 9 6 16
 
    * - Parameter
      - Conditions
@@ -142,150 +145,175 @@ except where the source column names another run. LP is the low-power range and 
      - Typ
      - Max
      - Unit
+     - Limit
    * - quiescent power, ibias included
      - LP, at rest, 1.65 V
      -
      - 15.9
-     - 30 (limit)
+     -
      - uW
-   * - rest power, every mismatch sample
+     - at most 30
+   * - rest power, each mismatch sample
      - LP, 0.3 to 3.0 V, 30 samples
      - 11.6
      -
      - 20.6
      - uW
+     - at most 30
    * - settling of the 1 V step, rising
      - LP
      - 6.85
      - 7.89
      - 9.74
      - us
+     - at most 40
    * - settling of the 1 V step, falling
      - LP
      - 6.44
      - 7.62
      - 9.34
      - us
+     - at most 40
    * - settling of the 1 V step, rising
      - F
      - 1.97
      - 2.47
      - 3.14
      - us
+     - at most 10 (5, own)
    * - settling of the 1 V step, falling
      - F
      - 1.99
      - 2.45
      - 2.93
      - us
+     - at most 10 (5, own)
    * - settling with 100 kOhm to mid-supply beside the load
      - LP / F, rise and fall
      - 6.63 / 1.98
      - 8.08 / 2.48
      - 10.04 / 3.16
      - us
+     - at most 40 / 10, own
    * - wake-up sequence, worst settling
-     - LP / F, steps at the dead-zone edge
+     - LP / F
      - 19.9 / 6.10
      - 30.0 / 6.76
      - 39.4 / 7.44
      - us
+     - at most 40 / 10
    * - open-loop DC gain at mid-supply
      - LP / F
      - 108.8 / 119.9
      - 116.9 / 122.4
      - 126.5 / 124.3
      - dB
+     - at least 85
    * - phase margin, boost idle
      - LP / F, 10 to 200 pF
      - 67.2 / 73.9
-     - 71.4 / 76.1
+     - 71.4 / 76.1 (200 pF)
      -
      - deg
+     - at least 55
    * - phase margin, boost held at its peak
      - LP / F, 10 to 200 pF
      - 68.0 / 74.5
-     - 71.4 / 80.1
+     - 71.4 / 80.1 (200 pF)
      -
      - deg
+     - at least 45
    * - output noise, 10 Hz to 1 MHz
      - LP / F
      - 40.8 / 39.8
      - 48.6 / 47.6
      - 55.7 / 54.9
      - uVrms
+     - at most 100
    * - input offset sigma, 30 samples
      - LP, 0.3 / 1.65 / 3.0 V
      -
      - 1.99 / 1.22 / 1.98
      -
      - mV
+     - at most 3
    * - input offset sigma, 30 samples
      - F, 0.3 / 1.65 / 3.0 V
      -
      - 1.98 / 1.19 / 1.87
      -
      - mV
+     - at most 3
    * - staircase error
      - LP / F
      - 0.024 / 0.027
      - 0.139 / 0.270
      - 0.176 / 0.270
      - mV
+     - at most 5
    * - start-up to 2 mV
      - LP / F
      - 17.5 / 17.2
      - 20.5 / 20.4
      - 23.6 / 23.5
      - us
+     - at most 100
    * - output swing to ground / to supply
      - 100 kOhm to mid-supply
      - 1.97 / 1.45
      - 2.58 / 1.90
      - 3.30 / 2.51
      - mV
+     - at most 100, stretch
    * - output excursion on a speed change at rest
      - to F / to LP, mid-supply
      - 0.55 / 0.45
      - 1.02 / 0.82
      - 1.48 / 1.36
      - mV
-   * - boost release, settled to supply within twice its rest
+     - at most 2, own
+   * - boost release, supply back within twice its rest
      - LP / F, steps to and from each rail
      - 77.3 / 11.4
      - 114.0 / 17.1
      - 140.8 / 21.5
      - us
+     - at most 160 / 30, own
    * - supply current without ibias
      - LP / F
      - 0.003 / 0.003
      - 0.014 / 0.014
      - 0.017 / 0.018
      - uA
+     - at most 1, own
    * - settling after ibias arrives late
      - LP / F
      - 18.4 / 17.4
      - 22.1 / 22.0
      - 23.4 / 23.3
      - us
+     - at most 100, own
    * - settling after the supply arrives late
      - LP / F
      - 10.5 / 10.4
      - 12.8 / 12.5
      - 14.7 / 14.3
      - us
+     - at most 100, own
    * - least drain-source voltage of the summing mirrors
      - LP / F, boost idle
      - 103 / 166
      - 131 / 194
      -
      - mV
+     - at least 100, own
    * - model against transistors, fast settling
-     - F, rise / fall, model
+     - F, rise / fall
      - 0.4 / 0.2
      - 0.4 / 0.2
      - 13.7 / 3.9
      - %
+     - at most 15
 
 Phase margin rows hold for every load of 10, 22, 47, 100 and 200 pF, and the minimum is the least
 over loads and corners. Offset and rest power come from 30 fixed-seed mismatch samples at tt in
@@ -386,7 +414,9 @@ the boost-idle margin stays above 55 degrees at tt.
 Near the rails
 ~~~~~~~~~~~~~~
 
-Both input pairs cover the whole range and hand over near 0.45 V and vdd - 0.55 V. Into 100 kOhm
+Together the two input pairs cover the whole range. The NMOS pair turns off below 0.45 V and the
+PMOS pair above 2.75 V at tt, and over the corners below 0.32 to 0.58 V and above 2.30 to 3.20 V
+(`make handover`, schematic, doc/corners.rst). Into 100 kOhm
 to mid-supply out reaches within 3.3 mV of ground and 2.5 mV of the supply at every corner. Steps
 of the input that stay inside the dead zone settle without the boost, and the slowest of them, a
 step of 38 mV back to 0.3 V at ss_hot, takes 39.4 us in the low-power range (`make deadzone`,
@@ -485,8 +515,9 @@ another corner, take the parameters that the sign-off run prints for it (bench m
 corner). LOAD (100 pF) sets the second pole. SWING_LOW and SWING_HIGH (2.6 and 1.9 mV) come from
 the swing bench at tt, RAMP_UP and RAMP_DOWN (125 and 66 us) from the toggle run above, and
 BIAS_PRESENT (125 nA) is half the nominal bias, not a figure of the circuit. The model does not
-hold the offset, the noise, the supply current, the dead zone's stretch of the flag or the
-hand-over of the input pairs.
+hold the offset, the noise, the supply current, the stretch of a short flag or the hand-over of
+the input pairs. Its largest error over the corners, 13.7 percent on the rising step at ss_cold,
+comes where the step ends at 2.15 V, 0.15 V below that corner's PMOS hand-over.
 
 To use it in place of the macro, compile model/atrestboost.sv with the chip's netlist and tie inn
 to out as in the follower. model/atrestboost_tb.sv is its self-checking testbench (`make model`):
@@ -499,13 +530,14 @@ Layout
 
 The core is drawn in Magic by layout/atrestboost_core.tcl with the kit's device generators, and
 measures 282 x 283.5 um (79947 um2, from the drawn layout in the sign-off run of
-signoff/atrestboost_core.toml). Bias, MCS and FCS sit on one side, the gm cell in the middle and
-the output stage with the Miller capacitors on the other, so that gp and gn are short and the
-sense pairs sit beside the input pairs. The input pairs and the sense pairs are common-centroid
-in two rows with dummies, each pair in its own guard ring. The supplies run as a ring on Metal1
-and Metal2, and every port is labelled on metal in the top cell. The core passes the kit's
-KLayout DRC deck, LVS with netgen, and the project's own checks of LU.b and wide-metal spacing
-(layout/rules.drc).
+signoff/atrestboost_core.toml). MCS, FCS and bias are stacked in the left column, the gm cell sits
+in the middle and the output stage with its Miller capacitors on the right, so that gp and gn
+are short. The input pairs are common-centroid in two rows with dummies at both ends, each pair
+in its own guard ring, and the mirror rows carry dummies at their ends. The supplies run as a
+ring on Metal1 and Metal2, and every port is labelled on metal in the top cell. In the sign-off
+run of signoff/atrestboost_core.toml the core passes the kit's KLayout DRC deck and LVS with
+netgen, and `make rules`, the project's own check of LU.b and wide-metal spacing
+(layout/rules.drc), finds no marker on it.
 
 .. figure:: img/layout.png
 

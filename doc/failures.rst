@@ -370,3 +370,17 @@ ibias is still zero and the supply ramps (samples 144 and 174 at 0.3 V, 13, 81, 
 1.65 V, 192 at 3.0 V). The sign-off run's 30 samples on the extracted core ran through. Nothing
 was changed for this: the histogram holds the 296 to 299 samples that ran at each level and says
 so.
+
+Sign-off run over 30 minutes with the model
+-------------------------------------------
+
+With the model bench, the model's testbench and the two faults of the FCS output added, .ci/run
+on a clean clone took 1863 s on 8 cores: the rows 1388 s (10800 CPU-seconds, 410 of them the
+model bench) and the three circuit faults 348 s, which run side by side after the rows. The
+Miller resistor's fault, with its 50 runs of the stability bench, finished last. The two
+fold-margin rows named no load, so both AC benches ran their default of 100 pF once more at
+every corner and range, 20 runs that repeated the 100 pF ones; the rows now name 100 pF. The
+Miller resistor's fault is aimed at pm_idle_target, the stability bench at 200 pF alone, which
+it fails by more than 20 degrees, instead of pm_idle at all five loads. A maximum step of 100 ns
+in the model's parameter deck would have saved 25 s a corner, but it moved the gm with the boost
+held enough to take the worst model error from 13.7 to 14.1 percent, so the deck keeps 50 ns.

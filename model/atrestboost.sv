@@ -3,13 +3,13 @@
 // defaults: model/compare.tcl at tt on the extracted core, in each range
 module atrestboost #(
   parameter real CAPACITANCE           = 8.461e-12,  // miller capacitance, both halves, F
-  parameter real GM_FAST               = 10.68e-6,   // input-stage gm at rest, S
+  parameter real GM_FAST               = 10.67e-6,   // input-stage gm at rest, S
   parameter real GM_LOWPOWER           = 1.723e-6,
   parameter real TAIL_FAST             = 0.6272e-6,  // slew current at rest, A
   parameter real TAIL_LOWPOWER         = 83.0e-9,
-  parameter real BOOST_FAST            = 8.176,      // slew current at the boost's peak over rest
+  parameter real BOOST_FAST            = 8.177,      // slew current at the boost's peak over rest
   parameter real BOOST_LOWPOWER        = 16.23,
-  parameter real BOOST_GM_FAST         = 5.126,      // input-stage gm at the boost's peak over rest
+  parameter real BOOST_GM_FAST         = 5.133,      // input-stage gm at the boost's peak over rest
   parameter real BOOST_GM_LOWPOWER     = 12.03,
   parameter real DEAD_ZONE_FAST        = 28.67e-3,   // |inp - inn| above which the flag rises, V
   parameter real DEAD_ZONE_LOWPOWER    = 25.03e-3,

@@ -12,7 +12,7 @@
 .param rise_held={sense_on + 10u*scale} fall_held={sense_on + 20u*scale}
 .param release={sense_on + 30u*scale}
 .param sweep={release + 60u*scale} stop={sweep + 55u*scale}
-.param maxstep={100n*scale}
+.param maxstep={50n*scale}
 
 * supply, bias and speed ramp up from zero, as in the sign-off benches
 vsupply vdd 0 pwl(0 0 {powerup} {vdd})

@@ -98,9 +98,9 @@ showed out of reach with the present range switching (doc/failures.rst). At the 
 passive crossings every row holds (doc/corners.rst). The drawn core alone passes `signoff run
 signoff/atrestboost_core.toml` (DRC with the kit's KLayout deck, LVS, extraction and its supply
 current at rest at tt, ss_hot and ff_cold). Three planted faults are caught: the Miller nulling
-resistor returned to vss fails pm_idle, the FCS output written once instead of eight times fails
-the fast step's budget on the transistors and on the model, and the input pair's two halves
-cross-wired in the layout fail LVS.
+resistor returned to vss fails the phase margin at 200 pF (pm_idle_target), the FCS output
+written once instead of eight times fails the fast step's budget on the transistors and on the
+model, and the input pair's two halves cross-wired in the layout fail LVS.
 
 ## Pins
 
@@ -158,12 +158,13 @@ self-checking testbench, which `make model` and the sign-off bench model_testben
     make plots      # the datasheet's curves and pictures, doc/img
 
 `make test` ends with one line 'N passed, N failed'. It needs ngspice 45, xschem, Magic,
-KLayout, Icarus Verilog (iverilog 12 or later, with -g2012), Tcl 8.6 with tcltest, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
-`signoff`, the project's sign-off command, which judges every bench against
-signoff/atrestboost.limits.toml and the drawn core against signoff/atrestboost_core.toml. Only
-a last line of SIGNOFF PASS from `signoff run` is signed off. `make plots` needs gnuplot with
-its cairo terminals and xvfb-run as well, which CI does not use. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending with its reason, which .ci/run prints.
+KLayout, Icarus Verilog with -g2012 (version 13 here), Tcl 8.6 with tcltest, the IHP SG13G2 kit
+under PDK_ROOT (default /opt/pdk), and `signoff`, the project's sign-off command, which judges
+every bench against signoff/atrestboost.limits.toml and the drawn core against
+signoff/atrestboost_core.toml. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+`make plots` needs gnuplot with its cairo terminals and xvfb-run as well, which CI does not use.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which
+.ci/run prints.
 
 doc/design_review.rst keeps the review findings with the test or run that covers each,
 doc/failures.rst the design failures with their causes and fixes, and doc/corners.rst the
