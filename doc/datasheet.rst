@@ -9,8 +9,8 @@ low-power range it draws 4.8 uA from the supply, the 250 nA bias current include
 step raises its bias for as long as the loop is out of balance, so a 100 pF line such as the
 tuning voltage or a bias line of a duty-cycled radio synthesizer is back within 2 mV in 2.5 us
 (fast range) or 7.9 us (low-power range) after a 1 V step, and the supply current falls back to
-within twice its rest about 17 or 114 us after settling at tt. The input and output swing from rail to rail. A speed pin
-chooses between the two ranges.
+within twice its rest about 17 or 114 us after settling at tt. The input and output swing from
+rail to rail. A speed pin chooses between the two ranges.
 
 A complementary-input folded-cascode transconductor drives a floating class-AB output stage
 (Monticelli) with Miller compensation. Two small sense pairs with their own unboosted tails watch
@@ -321,14 +321,15 @@ the sign-off run; `make mismatch` draws 300 samples on the schematic, where the 
 most 2.39 mV (0.3 V, fast range) and no sample rests above 21.12 uW (doc/corners.rst). The
 quiescent power misses the specification's stretch goal of 15 uW. The model row compares the
 model's settling with that of the transistors at every corner (model/compare.tcl in the sign-off
-run), and the model's own fast settling is at most 3.4 us over the corners.
+run), and the model's own fast settling is at most 2.95 us over the corners (ss_hot).
 
 Typical curves
 --------------
 
 `make plots` draws the curves below from runs of the committed benches at tt on the extracted
-core, in build/plots (doc/plots.tcl). The offset histogram comes from 300 samples on the
-schematic.
+core, in build/plots (doc/plots.tcl). The offset histogram comes from 300 mismatch samples at
+each of three input levels on the schematic, of which 296 to 299 ran at each level
+(doc/corners.rst).
 
 .. figure:: img/settle.png
 
@@ -355,7 +356,7 @@ schematic.
 
 .. figure:: img/offset.png
 
-   Input offset of 300 mismatch samples in the fast range (offset bench, tt, schematic).
+   Input offset of the mismatch samples in the fast range (offset bench, tt, schematic).
 
 Application notes
 -----------------
@@ -376,8 +377,8 @@ speed must be driven to a rail. A change moves the bias lines of the range along
 charged at 25 nA and discharged at 50 nA, which reaches three quarters of the supply 125 us after
 a change to the fast range and falls to a quarter 66 us after the change back (scratch run of the
 toggle bench on the extracted core at tt). A change at rest moves out by at most 1.48 mV over the
-corners. Change the range before the wake-up step, not during it: the fast-range figures hold
-from about 150 us after the change.
+corners. The fast-range figures of this datasheet are measured from about 150 us after the
+change, once the ramp is whole; a step during the ramp was not simulated.
 
 Loads from 10 pF to 1 nF
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -518,6 +519,11 @@ BIAS_PRESENT (125 nA) is half the nominal bias, not a figure of the circuit. The
 hold the offset, the noise, the supply current, the stretch of a short flag or the hand-over of
 the input pairs. Its largest error over the corners, 13.7 percent on the rising step at ss_cold,
 comes where the step ends at 2.15 V, 0.15 V below that corner's PMOS hand-over.
+
+In the sign-off run the model's fast settling lies within 0.35 percent (rise) and 0.15 percent
+(fall) of the transistors' at tt, and within 13.7 and 3.9 percent at every corner. In the
+low-power range at tt (`make plots`) it lies within 10.2 and 14.1 percent; no row judges that
+range.
 
 To use it in place of the macro, compile model/atrestboost.sv with the chip's netlist and tie inn
 to out as in the follower. model/atrestboost_tb.sv is its self-checking testbench (`make model`):

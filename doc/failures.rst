@@ -384,3 +384,4 @@ Miller resistor's fault is aimed at pm_idle_target, the stability bench at 200 p
 it fails by more than 20 degrees, instead of pm_idle at all five loads. A maximum step of 100 ns
 in the model's parameter deck would have saved 25 s a corner, but it moved the gm with the boost
 held enough to take the worst model error from 13.7 to 14.1 percent, so the deck keeps 50 ns.
+The next clean-clone run took 1559 s, the rows 1188 s and the faults 254 s.

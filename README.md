@@ -63,7 +63,7 @@ extracted core at each corner, with the transistors on the same step.
 | wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 30.0 us | 6.76 us | tt only |
 | staircase error (function) | at most 5 mV | 0.139 mV | 0.270 mV | 0.176 mV ss_hot / 0.270 mV tt |
 | start-up to 2 mV (startup) | at most 100 us | 20.5 us | 20.4 us | 23.6 / 23.4 us, ss_cold |
-| fast settling, model against transistors, rise / fall (model) | at most 15 % | | 0.35 / 0.16 % | 13.7 % ss_cold / 3.87 % ff_hot |
+| fast settling, model against transistors, rise / fall (model) | at most 15 % | | 0.35 / 0.15 % | 13.7 % ss_cold / 3.87 % ff_hot |
 | swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.58 / 1.90 mV | | 3.30 / 2.51 mV, ss_hot |
 | quiescent power (quiescent, stretch) | at most 15 uW | missed: 15.9 uW | | tt only |
 
