@@ -107,7 +107,9 @@ window that the toggle bench had then, which ends before the range ramp does; at
 corners the present 200 us window gives the same figures within 0.002 mV (`signoff sim` of the
 toggle bench). The dead-zone edge at ss_hot and ff_cold is in the table above, and the boosted
 stability bench at ff_cold, fast range, 200 pF, is part of the sign-off run. Each cell gives the
-low-power figure first, and every figure holds its row.
+low-power figure first, and every figure holds its row. The fast settling figures also hold the
+settling-budget rows of 5 us that came later with the model's fault; the model bench was not run
+at the crossings.
 
 .. list-table::
    :header-rows: 1

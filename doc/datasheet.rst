@@ -114,10 +114,15 @@ Operating conditions
      -
      - 1000
      - pF
-   * - input and output range
+   * - input range
      - 0
      -
      - vdd
+     - V
+   * - output range into 100 kOhm to mid-supply
+     - 0.0033
+     -
+     - vdd - 0.0025
      - V
 
 Electrical characteristics
@@ -197,7 +202,7 @@ budget of 5 us.
      - at most 40 / 10, own
    * - wake-up sequence, worst settling
      - LP / F
-     - 19.9 / 6.10
+     - 19.8 / 6.10
      - 30.0 / 6.76
      - 39.4 / 7.44
      - us
@@ -338,8 +343,8 @@ each of three input levels on the schematic, of which 296 to 299 ran at each lev
 
 .. figure:: img/model.png
 
-   The model against the transistors on the same rising step (model/compare.tcl, tt, extracted
-   core and model with that corner's parameters).
+   The model against the transistors on the same rising step (model/compare.tcl in `make plots`,
+   tt; transistors extracted, model with the parameters taken from the extracted core).
 
 .. figure:: img/margin.png
 
@@ -367,8 +372,8 @@ Bias and supply order
 ibias may arrive before or after the supply. Until the bias is present, a sense taken from the
 ibias mirror holds both output gates off and the boost off, so the macro draws under 20 nA and
 out keeps its charge. Once both are present the output is within 2 mV of its final value within
-24 us (late ibias) or 15 us (late supply) at every corner. A bias that never arrives leaves out
-floating.
+24 us (late ibias) or 15 us (late supply) at every corner (bias_order bench, sign-off run,
+extracted). A bias that never arrives leaves out floating.
 
 The speed pin
 ~~~~~~~~~~~~~
@@ -377,14 +382,14 @@ speed must be driven to a rail. A change moves the bias lines of the range along
 charged at 25 nA and discharged at 50 nA, which reaches three quarters of the supply 125 us after
 a change to the fast range and falls to a quarter 66 us after the change back (scratch run of the
 toggle bench on the extracted core at tt). A change at rest moves out by at most 1.48 mV over the
-corners. The fast-range figures of this datasheet are measured from about 150 us after the
+corners (toggle bench, sign-off run, extracted). The fast-range figures of this datasheet are measured from about 150 us after the
 change, once the ramp is whole; a step during the ramp was not simulated.
 
 Loads from 10 pF to 1 nF
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows of this datasheet hold from 10 to 200 pF. Larger loads bring the output pole down
-towards the loop's crossover (`make plots`, stability and stability_boost benches, tt,
+towards the loop's crossover (`make plots`, stability, stability_boost and settle benches, tt,
 extracted):
 
 .. list-table::
@@ -417,13 +422,14 @@ Near the rails
 
 Together the two input pairs cover the whole range. The NMOS pair turns off below 0.45 V and the
 PMOS pair above 2.75 V at tt, and over the corners below 0.32 to 0.58 V and above 2.30 to 3.20 V
-(`make handover`, schematic, doc/corners.rst). Into 100 kOhm
-to mid-supply out reaches within 3.3 mV of ground and 2.5 mV of the supply at every corner. Steps
+(`make handover`, schematic, doc/corners.rst). Into 100 kOhm to mid-supply out reaches within
+3.3 mV of ground and 2.5 mV of the supply at every corner (swing bench, sign-off run, extracted).
+Steps
 of the input that stay inside the dead zone settle without the boost, and the slowest of them, a
 step of 38 mV back to 0.3 V at ss_hot, takes 39.4 us in the low-power range (`make deadzone`,
-doc/corners.rst). A sense pair that starves next to a rail still releases its flag, so the supply
-current after settling at a rail is back at its rest within 1.04 times the time that it takes at
-mid-supply.
+doc/corners.rst). A sense pair that starves next to a rail still releases its flag, so after
+settling at a rail the supply current is back within twice its rest in at most 1.04 times the
+time that it takes at mid-supply (release bench, sign-off run, extracted).
 
 The model
 ---------

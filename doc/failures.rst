@@ -361,6 +361,22 @@ With that gm boost as its own parameter the model is within 0.4 percent at tt an
 at worst (rise at ss_cold, where the transistors rise 12 percent slower than they fall and the
 model is symmetric), against the specification's 15 percent (model/compare.tcl at every corner).
 
+FCS fault inside the fast settling row
+--------------------------------------
+
+The plan expected the FCS output written once instead of eight times to stretch fast settling to
+11 to 21 us. On the drawn core it settles the fast step in 6.70 to 9.54 us (ss_hot), inside the
+locked 10 us (the settle bench through `signoff sim` on a patched copy, extracted, every corner),
+because the one unit still lifts the slew current 1.9 times. So settle_fast_rise could not catch
+it, and the fault's entries now fail the project's own rows that hold the plan's fast settling
+budget of 5 us, on the transistors (settle_fast_budget_rise, met at 3.14 us at worst) and on the
+model (model_settle_fast_rise, met at 2.95 us at worst). Under the fault the model's bench at
+first stopped before it printed a figure, because its extraction demanded that the held boost
+at least double the supply current and the faulty core raised it only from 51 to 96 uA at tt; a
+crash is no catch, so the extraction now asks for a rise of a fifth, and the model then settles
+the faulty step in 6.90 to 9.40 us with its BOOST_FAST at 1.9 (the fault's run in `signoff
+run`, every corner).
+
 Time step too small at ibias in the mismatch plot
 -------------------------------------------------
 

@@ -47,8 +47,8 @@ makes on a clean clone of this revision, on the extracted core (the drawn layout
 wiring capacitance) at the locked corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The
 worst-corner column gives the worst figure over the corners at which the row is run, and the
 corner that gave it. Offset and rest power are drawn from 30 mismatch samples at tt. The model
-rows compare the real-number model, with the parameters that model/compare.tcl takes from the
-extracted core at each corner, with the transistors on the same step.
+rows come from the real-number model, with the parameters that model/compare.tcl takes from the
+extracted core at each corner, and compare it with the transistors on the same step.
 
 | Row (bench) | Limit | Low power, tt | Fast, tt | Worst corner |
 |---|---|---|---|---|
@@ -95,7 +95,8 @@ The project's own rows hold the repairs of the design review and the margins of 
 
 The larger summing mirrors of the plan stand in signoff/pending, which three recorded attempts
 showed out of reach with the present range switching (doc/failures.rst). At the supply and
-passive crossings every row holds (doc/corners.rst). The drawn core alone passes `signoff run
+passive crossings every row run there holds (`make crossings`, extracted, doc/corners.rst); the
+model bench was not run at the crossings. The drawn core alone passes `signoff run
 signoff/atrestboost_core.toml` (DRC with the kit's KLayout deck, LVS, extraction and its supply
 current at rest at tt, ss_hot and ff_cold). Three planted faults are caught: the Miller nulling
 resistor returned to vss fails the phase margin at 200 pF (pm_idle_target), the FCS output
