@@ -18,7 +18,10 @@ the input for imbalance through a rail-to-rail minimum-current selector (MCS). W
 leaves a dead zone of about 23 to 42 mV, the selector raises a flag and a floating current
 summation (FCS) drives a boost current into the bias network, which multiplies the tail currents
 of the input stage and the reference currents of the output stage. When the flag drops the
-boost decays over about 12 us (fast) or 58 us (low power). The technique follows Far, "Class AB
+boost decays over about 12 us (fast) or 58 us (low power). The rest current, settling and
+release figures above come from the sign-off run at tt on the extracted core, the dead zone from
+`make deadzone` and model/compare.tcl over the corners, and the decay from model/compare.tcl at
+tt (`make plots`). The technique follows Far, "Class AB
 Amplifier With Noise Reduction, Speed Boost, Gain Enhancement, and Ultra Low Power", sections on
 the minimum-current selector and the floating current summation.
 
