@@ -76,7 +76,7 @@ Pins
      - class-AB output
    * - ibias
      - input
-     - 250 nA into an NMOS diode, sourced from vdd; out is held off while it is absent
+     - 250 nA into an NMOS diode, sourced from vdd; the output stage is held off while it is absent
    * - speed
      - input
      - low for the low-power range, high for the fast range; must be driven
@@ -253,7 +253,7 @@ budget of 5 us.
      - mV
      - at most 3
    * - staircase error
-     - LP / F
+     - LP / F, ten levels from 0.3 V to vdd - 0.3 V, error at the end of each, no mismatch
      - 0.024 / 0.027
      - 0.139 / 0.270
      - 0.176 / 0.270
@@ -373,10 +373,12 @@ Bias and supply order
 ~~~~~~~~~~~~~~~~~~~~~
 
 ibias may arrive before or after the supply. Until the bias is present, a sense taken from the
-ibias mirror holds both output gates off and the boost off, so the macro draws under 20 nA and
-out keeps its charge. Once both are present the output is within 2 mV of its final value within
-24 us (late ibias) or 15 us (late supply) at every corner (bias_order bench, sign-off run,
-extracted). A bias that never arrives leaves out floating.
+ibias mirror holds both output gates off and the boost off, so the macro draws under 20 nA and out
+keeps its charge. These hold while ibias has not yet arrived. Removing ibias from a biased rest is
+not a hold: out is kicked as the output stage is clamped off, and the supply current falls below
+20 nA only as the ibias node discharges. Once both are present the output is within 2 mV of its
+final value within 24 us (late ibias) or 15 us (late supply) at every corner (bias_order bench,
+sign-off run, extracted). A bias that never arrives leaves out floating.
 
 The speed pin
 ~~~~~~~~~~~~~
@@ -525,9 +527,10 @@ another corner, take the parameters that the sign-off run prints for it (bench m
 corner). LOAD (100 pF) sets the second pole. SWING_LOW and SWING_HIGH (2.6 and 1.9 mV) come from
 the swing bench at tt, RAMP_UP and RAMP_DOWN (125 and 66 us) from the toggle run above, and
 BIAS_PRESENT (125 nA) is half the nominal bias, not a figure of the circuit. The model does not
-hold the offset, the noise, the supply current, the stretch of a short flag or the hand-over of
-the input pairs. Its largest error over the corners, 13.7 percent on the rising step at ss_cold,
-comes where the step ends at 2.15 V, 0.15 V below that corner's PMOS hand-over.
+hold the offset, the noise, the supply current, the stretch of a short flag, the hand-over of
+the input pairs or the kick at out when ibias is removed. Its largest error over the corners,
+13.7 percent on the rising step at ss_cold, comes where the step ends at 2.15 V, 0.15 V below
+that corner's PMOS hand-over.
 
 In the sign-off run the model's fast settling lies within 0.35 percent (rise) and 0.15 percent
 (fall) of the transistors' at tt, and within 13.7 and 3.9 percent at every corner. In the

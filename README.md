@@ -61,7 +61,7 @@ extracted core at each corner, and compare it with the transistors on the same s
 | output noise, 10 Hz to 1 MHz (noise) | at most 100 uVrms | 48.6 uVrms | 47.6 uVrms | 55.7 / 54.9 uVrms, ff_hot |
 | offset sigma, 0.3 / 1.65 / 3.0 V (offset) | at most 3 mV | 1.99 / 1.22 / 1.98 mV | 1.98 / 1.19 / 1.87 mV | tt only |
 | wake-up sequence, worst settling (wakeup) | at most 40 / 10 us | 30.0 us | 6.76 us | tt only |
-| staircase error (function) | at most 5 mV | 0.139 mV | 0.270 mV | 0.176 mV ss_hot / 0.270 mV tt |
+| staircase error, ten levels from 0.3 V to vdd - 0.3 V, no mismatch (function) | at most 5 mV | 0.139 mV | 0.270 mV | 0.176 mV ss_hot / 0.270 mV tt |
 | start-up to 2 mV (startup) | at most 100 us | 20.5 us | 20.4 us | 23.6 / 23.4 us, ss_cold |
 | fast settling, model against transistors, rise / fall (model) | at most 15 % | | 0.35 / 0.15 % | 13.7 % ss_cold / 3.87 % ff_hot |
 | swing to ground / supply into 100 kOhm (swing, stretch) | at most 100 mV | 2.58 / 1.90 mV | | 3.30 / 2.51 mV, ss_hot |
@@ -112,7 +112,7 @@ model, and the input pair's two halves cross-wired in the layout fail LVS.
 | inp | input | non-inverting input, rail to rail |
 | inn | input | inverting input, tied to out in the follower |
 | out | output | class-AB output, 10 to 200 pF |
-| ibias | input | 250 nA into an NMOS diode, sourced from vdd; the output is held off while it is absent |
+| ibias | input | 250 nA into an NMOS diode, sourced from vdd; the output stage is held off while it is absent |
 | speed | input | low for the low-power range, high for the fast range, must be driven |
 
 ## Cells and layout
