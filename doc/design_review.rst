@@ -226,3 +226,86 @@ diode-loaded hold node cannot give both.
 The FCS decay was planned at 5 to 20 us (low power) and 1 to 3 us (fast). R16 makes it four
 times slower, so it is the project's own target now, and the rows that depend on it (the settle,
 load, wake-up and release rows) judge it.
+
+The plan's change for loads to 1 nF, supply rejection and integration views was reviewed in turn
+(R18 to R23), with a small-signal model of the drawn topology and a short Icarus test; the failing
+cases below are the review's figures, not the project's runs. The change itself is not built: there is
+no load pin and no supply-rejection analysis, and the model has one power-pin variant. Where a
+finding's rows wait for that change, the last column says so, and names what runs today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With each Miller capacitor returned from out to the source of its summing cascode, out
+       follows the mean of pcas and ncas, and pcas is a diode from vdd: supply ripple reaches
+       out at -13.9 dB at 10 kHz and -6.1 dB at 70 kHz, with a resonance of +7 dB at 365 kHz
+       (tt, low power, 100 pF).
+     - high
+     - Cascoded Miller compensation is not adopted; the core keeps Miller capacitors from gp
+       and gn to out through the rhigh nulling resistors. Supply rejection is to start from an
+       analysis of the extracted core, each attempt kept in doc/failures.rst.
+     - Not yet covered: the supply-rejection rows (at least 20 dB from 10 Hz to 1 MHz, both
+       ranges, every corner) and their AC analysis are not built, and the project records no
+       supply-rejection figure of this core.
+   * - R19
+     - With cascoded Miller compensation each cascode's noise reaches out flat above
+       gm_c / Cc: 190 uVrms, or 152 uVrms at the current that the pole rule needs, against the
+       locked 100 uVrms (tt, low power, 100 pF).
+     - high
+     - The compensation is unchanged, so no cascode term enters the noise budget. A change of
+       the compensation keeps the noise row, and raises gm_c without the fold current if
+       cascoded Miller is tried.
+     - The noise row, both ranges, every corner, extracted: at most 55.7 uVrms (low power) and
+       54.9 uVrms (fast), both at ff_hot, in the sign-off run.
+   * - R20
+     - With cascoded Miller compensation at 1 nF (low power), gm_c / Cc is a lone pole: the
+       phase margin reads 87 deg while the gain margin is 3.7 dB, and a small step overshoots
+       5 percent and settles to 0.2 percent in 122 us instead of 42 us.
+     - high
+     - The stability benches are to print the gain margin, with own rows of at least 10 dB at
+       10 and 200 pF and at 1 nF, and the 1 nF case is to be judged on steps as well as
+       margins. Neither is built, nor the load pin that the 1 nF rows need.
+     - Not yet covered: no gain-margin or 1 nF row exists. 1 nF stands only in the datasheet's
+       application note, phase margin and one 1 V step at tt (`make plots`, extracted), with
+       no limit.
+   * - R21
+     - With capacitors on the cascode sources, which move 70 to 414 mV at 8 to 64 times the
+       current, out is pulled 9 to 30 mV at the boost's attack and moves 1.8 to 2.7 mV on a
+       speed change at rest (tt).
+     - medium
+     - No capacitor sits on a cascode source and none is switched: the Miller capacitors join
+       gp and gn to out, and their matched swings cancel the charge. The load pin's extra
+       units, with free plates held at the voltage that they meet when switched in, are not
+       built.
+     - toggle_to_fast and toggle_to_lowpower (at most 1.48 and 1.36 mV, ss_hot), the release
+       and wake-up rows, every corner, extracted, in the sign-off run. The toggle rows for the
+       load pin are not built.
+   * - R22
+     - In Icarus a supply1 net on an input real port reads 1.0 V, so the model's bias-present
+       test never passes and out stays at 0 V; a one-bit port reads a real 3.6 V as 0; a stop
+       for a supply below range would end every chip run whose supply ramps from 0 V.
+     - medium
+     - Not built. model/atrestboost.sv has one power-pin variant, real vdd and vss under
+       USE_POWER_PINS, and its bias-present test asks for more than 1 V between them, so a
+       supply1 net would leave out at its value (read from the source, not run). The two port
+       variants and the warning below range are to follow.
+     - Not yet covered: the model's testbench (`make model`, bench model_testbench) runs only
+       without power pins.
+   * - R23
+     - The change's new rows add about 30 AC and 10 settling runs, 2.7 minutes on 8 cores,
+       when 2 minutes remain of the 30; removing the nulling resistors would remove the part
+       that the Miller-resistor fault patches.
+     - low
+     - The nulling resistors stay with plain Miller compensation, and
+       tests/faults/miller_resistor_to_ground.patch keeps its part. No new row is added yet, and
+       the long benches are not shortened.
+     - Not met: the clean-clone .ci/run took 28 min 10 s on 8 cores when these rows were
+       written, within the 30 minutes that CI aims at but over the 25 minutes that the change
+       asks for.
